@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Print the cs_dac cell (unit capacitor arrays, switches and their drivers) to stdout.
+
+Usage: python3 cells/gen_cs_dac.py > cells/cs_dac.spice
+"""
+
+BITS = 9
+W_MIN = 0.15
+
+# Sizes for C8 in um. The switches of the other bits take them times
+# C_k / C8, down to the minimum width. Their gate drivers do the same down to
+# the small-bit sizes, which were set on C0 for gate ramps as even as C8's.
+# A series device narrower than the minimum is made up by a longer channel.
+SHARE_N = 15.36      # sharing nmos, and the pmos beside it
+PRE_W = 1.02         # precharge switches
+NAND_N = 0.30        # pmos gate: series pull-down sets the closing ramp
+NAND_P = 1.50
+NOR_P = 0.75         # nmos gate: series pull-up sets the closing ramp
+NOR_N = 0.75
+SMALL_NAND_N = 0.017
+SMALL_NOR_P = 0.45
+SMALL_NOR_N = 0.25
+DELAY_L = 6.0        # length of the weak pull-down that delays the connect
+
+
+def um(value):
+    return f"{max(W_MIN, round(value, 2)):.2f}u"
+
+
+def nmos(name, d, g, s, w, reason, l="0.13u", ng=1):
+    fingers = f" ng={ng}" if ng > 1 else ""
+    return f"xm{name} {d} {g} {s} VSS sg13_lv_nmos w={w} l={l}{fingers} $ {reason}"
+
+
+def pmos(name, d, g, s, w, reason, l="0.13u", ng=1):
+    fingers = f" ng={ng}" if ng > 1 else ""
+    return f"xm{name} {d} {g} {s} VDDA sg13_lv_pmos w={w} l={l}{fingers} $ {reason}"
+
+
+def inverter(name, out, inp, wn, wp, reason):
+    return [pmos(name + "p", out, inp, "VDDA", wp, reason),
+            nmos(name + "n", out, inp, "VSS", wn, reason)]
+
+
+def length(w):
+    return f"{0.13 * max(1.0, W_MIN / w):.2f}u"
+
+
+def nand2(name, out, a, b, wn, wp, reason):
+    return [pmos(name + "pa", out, a, "VDDA", um(wp), reason),
+            pmos(name + "pb", out, b, "VDDA", um(wp), reason),
+            nmos(name + "na", out, a, name + "_mid", um(wn), reason, l=length(wn)),
+            nmos(name + "nb", name + "_mid", b, "VSS", um(wn), reason, l=length(wn))]
+
+
+def nor2(name, out, a, b, wn, wp, reason):
+    return [pmos(name + "pa", name + "_mid", a, "VDDA", um(wp), reason, l=length(wp)),
+            pmos(name + "pb", out, b, name + "_mid", um(wp), reason, l=length(wp)),
+            nmos(name + "na", out, a, "VSS", um(wn), reason),
+            nmos(name + "nb", out, b, "VSS", um(wn), reason)]
+
+
+def gate(name, plate, node, gn, gp, wn, wp, reason):
+    # drain on P or N: with even ng it is the inner, smaller diffusion
+    return [nmos(name + "n", node, gn, plate, um(wn), reason, ng=2 if wn >= 2.5 else 1),
+            pmos(name + "p", node, gp, plate, um(wp), reason, ng=2 if wp >= 2.5 else 1)]
+
+
+def bit(k):
+    scale = 2.0 ** (k - 8)
+    top, bot = f"top{k}", f"bot{k}"
+    con, pol = f"CON{k}", f"POL{k}"
+    conb, cond, condb, polb = f"conb{k}", f"cond{k}", f"condb{k}", f"polb{k}"
+    # "dir" closes with POL = 0 (top to P, bottom to N), "rev" with POL = 1
+    sp_dir, sn_dir, sp_rev, sn_rev = f"sp_dir{k}", f"sn_dir{k}", f"sp_rev{k}", f"sn_rev{k}"
+
+    out = [f"* C{k}: {2 ** k} units of 2.5 x 2.5 um, so that every bit has the same perimeter share"]
+    out += [f"xc{k}_{i} {top} {bot} cap_cmim w=2.5u l=2.5u" for i in range(2 ** k)]
+    out += [f"xwt{k} {top} VSS cparasitic c={0.04 * 2 ** k:.2f}f $ top plate wiring, 0.04 fF a unit",
+            f"xwb{k} {bot} VSS cparasitic c={0.08 * 2 ** k:.2f}f $ bottom plate wiring, 0.08 fF a unit",
+            ""]
+
+    out += ["* precharge"]
+    out += [pmos(f"pt{k}", top, "pre_p", "VREF", um(PRE_W * scale), "scaled with C"),
+            nmos(f"pb{k}", bot, "pre_n", "VSS", um(PRE_W * scale), "scaled with C"),
+            ""]
+
+    out += ["* sharing"]
+    w = SHARE_N * scale
+    reason = "scaled with C"
+    out += gate(f"tp{k}", top, "P", sn_dir, sp_dir, w, w, reason)
+    out += gate(f"bn{k}", bot, "N", sn_dir, sp_dir, w, w, reason)
+    out += gate(f"tn{k}", top, "N", sn_rev, sp_rev, w, w, reason)
+    out += gate(f"bp{k}", bot, "P", sn_rev, sp_rev, w, w, reason)
+    out.append("")
+
+    # The weak pull-down makes the delay: conb falls slowly when CON rises,
+    # and rises at once when CON falls, so the switches open without delay.
+    out += ["* connect delay"]
+    out += [pmos(f"dly{k}p", conb, con, "VDDA", "0.30u", "fast rise, opens the switches"),
+            nmos(f"dly{k}n", conb, con, "VSS", "0.15u", "weak pull-down sets the closing delay",
+                 l=f"{DELAY_L:.1f}u"),
+            f"xcd{k} {conb} VSS cap_cmim w=2u l=2u $ delay load, linear and corner-stable"]
+    out += inverter(f"cd{k}", cond, conb, "0.30u", "0.60u", "two NAND2 inputs and one inverter")
+    out += inverter(f"cb{k}", condb, cond, "0.30u", "0.60u", "two NOR2 inputs")
+    out += inverter(f"pi{k}", polb, pol, um(0.3 * scale), um(0.6 * scale), "one NAND2 and one NOR2 input")
+    out.append("")
+
+    # The pmos and nmos gates of a path ramp together from two gates in
+    # parallel. A plate pair floats on a few tens of fF, so a lead of either
+    # gate pulls it past a rail.
+    out += ["* gate drivers, one for both plates of a polarity"]
+    reason = "scaled with its gate load"
+    nand_n, nand_p = max(NAND_N * scale, SMALL_NAND_N), NAND_P * scale
+    nor_n, nor_p = max(NOR_N * scale, SMALL_NOR_N), max(NOR_P * scale, SMALL_NOR_P)
+    out += nand2(f"pd{k}", sp_dir, cond, polb, nand_n, nand_p, reason)
+    out += nor2(f"nd{k}", sn_dir, condb, pol, nor_n, nor_p, reason)
+    out += nand2(f"pr{k}", sp_rev, cond, pol, nand_n, nand_p, reason)
+    out += nor2(f"nr{k}", sn_rev, condb, polb, nor_n, nor_p, reason)
+    out.append("")
+    return out
+
+
+def cell():
+    ports = ["P", "N", "VREF", "PRE"] + [f"CON{k}" for k in range(BITS)] \
+        + [f"POL{k}" for k in range(BITS)] + ["VDDA", "VSS"]
+    lines = ["* cs_dac: generated by cells/gen_cs_dac.py, do not edit by hand",
+             "* python3 cells/gen_cs_dac.py > cells/cs_dac.spice",
+             "",
+             ".subckt cs_dac " + " ".join(ports),
+             "",
+             "* comparison node wiring",
+             "xwp P VSS cparasitic c=30f $ route along the switch column to track-and-hold and comparator",
+             "xwn N VSS cparasitic c=30f $ same as P",
+             "",
+             "* precharge driver, shared by every capacitor",
+             "* pre_p follows pre_n, so that the bottom plate switch closes first and opens first."]
+    lines += inverter("pr1", "pre_x", "PRE", "0.30u", "0.60u", "drives one inverter")
+    lines += inverter("pr2", "pre_n", "pre_x", "0.30u", "0.60u", "nine small nmos gates")
+    lines += inverter("pr3", "pre_p", "pre_n", "0.30u", "0.60u", "nine small pmos gates")
+    lines += ["xwpren pre_n VSS cparasitic c=10f $ runs past all nine capacitors",
+              "xwprep pre_p VSS cparasitic c=10f $ runs past all nine capacitors",
+              ""]
+    for k in reversed(range(BITS)):
+        lines += bit(k)
+    lines.append(".ends cs_dac")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    print(cell())

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was given to reviewers with only the requirements and the plan, and
+each of them reported faults shown by a worked case. The plan was fixed as
+listed below before design work started. A second reading of the plan and the
+specification added the cases I1 and I2, which we checked against the design
+and the code as it now stands.
+
+The last column names the test or run that covers each case. Where that test
+does not exist yet, it says "later" and the case stands on the pending list of
+the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the common mode at VDDA/2 and a strong-inversion input pair, I/gm
+       moves about 3x between ss_cold and ff_hot, so no 6-bit trim reaches
+       15 mV at ss_cold and still steps finer than 1 mV at ff_hot.
+     - serious
+     - Common mode fixed at VREF/2. The input pair runs in weak inversion from a
+       current-limited tail. Two banks driven by TRIM and its complement keep
+       the total capacitance constant and the steps uniform.
+     - comparator_trim (rows trim_range and comparator_offset_trimmed) at three
+       corners with eight mismatch samples. The crossing runs come later.
+   * - R2
+     - POL and CONNECT of one capacitor change on the same edge. A polarity
+       50 ps late moves 2.4 fC the wrong way on the MSB (0.75 LSB above
+       mid-scale), and a plate that floats alone reaches V_P + 1.0 V.
+     - serious
+     - The DAC driver closes each sharing switch at least 1 ns after its
+       polarity has settled, break-before-make, both plate switches of a
+       capacitor from one driver. The logic never changes POL while CONNECT is
+       high.
+     - dac_order bench (order margin, overlap and plate excursion); msb_dnl.
+       The logic bench assertion on POL comes later with the logic bench.
+   * - R3
+     - A trim from one code's DNL leaves 2ε - q on the other code, and a
+       straight-line code pick leaves up to 1.1 mV at 12 mV of offset.
+     - serious
+     - Vos = α·VLSB·(DNL512 - DNL511)/2, then the predicted code and its
+       neighbours, keeping the best. Unit capacitors of 2.5 × 2.5 µm.
+     - tests/test_trim.py on synthetic charge-sharing transfer curves, offsets
+       of both signs, 1.5 mV and 12 mV, at α 2 and 3; msb_dnl on transistors.
+       Tests on the model come later.
+   * - R4
+     - The CPU plan summed to 180 to 280 CPU-minutes with faults, against 150.
+     - serious
+     - Searches inside one ngspice process, points from power-down, MSB-only
+       runs for T512, the CPU of one conversion measured first and the plan
+       re-budgeted from it.
+     - doc/cpu_budget.rst, with the measured conversion and the whole CI run.
+   * - R5
+     - At ss_cold near 0.54 V both devices of the transmission gate are below
+       threshold, so a near-Nyquist sine sees a signal-dependent time constant
+       that DC rows do not show.
+     - serious
+     - Gates sized at ss_cold mid-rail. The model takes the sampled error of
+       the track-and-hold from a block run at each corner.
+     - track_hold_sine and track_hold_step benches. The model_enob row comes
+       later.
+   * - R6
+     - A transfer offset from TRIM 011111 (about +15 mV) puts the top
+       transition outside the input range.
+     - minor
+     - Transfer offset as the midpoint of T65 and T959 at a code of about
+       +10 mV.
+     - offset_agreement, later.
+   * - R7
+     - At 500 kS/s the sharing gets 62.5 ns; switches sized for 125 ns leave
+       about 8 LSB at the second decision, which a model with comparator delay
+       alone would hide.
+     - minor
+     - Settling budgeted at 8 MHz, and the model takes each capacitor's settled
+       weight at each rate.
+     - dac_settle prints the settling at 62.5 ns. model_enob at 500 kS/s and an
+       8 MHz dc_linearity run come later.
+   * - R8
+     - The range was written as VREF/α, which read as peak-to-peak gives α = 1.
+     - minor
+     - Written as ±VREF/α, 1.0 V peak-to-peak.
+     - none needed
+   * - R9
+     - The comparator line of the power budget was 0.6 µA where ten decisions
+       of 0.9 pC give 2.3 µA.
+     - minor
+     - Budget corrected.
+     - supply_current
+   * - I1
+     - Beyond α·VLSB of offset one of codes 511 and 512 is missing, so the
+       averaged estimate reads Vos/2 + 1 LSB. At +12 LSB with 0.5 LSB steps the
+       line through codes 16 and 48 points at code 4, and measuring codes 3 to
+       5 keeps 5 with -1.25 LSB left.
+     - serious
+     - Where one code is missing, the offset comes from the width of the other
+       code alone. After the prediction the trim walks towards the smaller
+       estimate until both neighbours give larger ones.
+     - tests/test_trim.py, the +12 LSB case itself and offsets across the whole
+       trim range. The same on the model comes later.
+   * - I2
+     - A part is trimmed once, but a fresh trim at -20 C and 85 C hides the
+       drift of a threshold offset against a correction that follows kT/q
+       (10 mV trimmed at 27 C leaves 1.9 mV at 85 C).
+     - serious
+     - msb_dnl trims at 27 C and holds that code at the corner's temperature.
+       The input pair is sized for about 1 mV of untrimmed spread, and
+       comparator_trim reports the drift from a 27 C trim.
+     - comparator_trim (offset_drift_from_27c_trim); msb_dnl.
