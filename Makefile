@@ -6,9 +6,17 @@ CONFIG := signoff/lift_charge.toml
 COSIM := build/cosim/sar_logic_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all cosim cells lint convert test signoff clean
+.PHONY: all setup cosim cells lint convert test signoff msb-dnl clean
 
 all: cosim cells
+
+# Python packages of the measurements and tests
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 cosim: $(COSIM)
 
@@ -29,14 +37,22 @@ lint:
 	verilator --lint-only -Wall --top-module sar_logic_cosim $(RTL)
 
 # main job: the converter at the typical corner, its codes for eight DC inputs
-convert: all
+convert: setup all
 	$(SIGNOFF) sim $(CONFIG) dc_linearity --corner tt
 
-test: all lint
+test: setup all lint
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: setup all
 	$(SIGNOFF) run $(CONFIG)
+
+# The production trim on the transistors takes about an hour of CPU for each
+# sample and corner, so it runs here rather than in CI.
+MSB_CORNERS ?= tt ss_cold ff_hot
+msb-dnl: setup all
+	for corner in $(MSB_CORNERS); do \
+		$(SIGNOFF) sim runs/msb_dnl.toml msb_dnl --corner $$corner --samples 2 --out build/long/msb_dnl_$$corner; \
+	done
 
 clean:
 	rm -rf build

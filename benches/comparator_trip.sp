@@ -1,4 +1,4 @@
-comparator trip point at four trim codes, decision time and charge per decision
+comparator trip point across the trim codes and their carries, decision time and charge per decision
 
 .param vdiff=0 v1=0 v2=0 v3=0
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
@@ -45,7 +45,7 @@ xwiren outn 0 cparasitic c=5f
 
 .control
 option noinit
-set codes = ( 0 31 32 63 )
+set codes = ( 0 15 16 31 32 47 48 63 )
 foreach code $codes
   let k = 0
   while k < 6

@@ -9,6 +9,14 @@
 .param trim_bit4={floor(trim_code/16)-2*floor(trim_code/32)}
 .param trim_bit5={floor(trim_code/32)-2*floor(trim_code/64)}
 
+* Decks start the transient with uic: with every DAC plate floating in
+* power-down the operating point does not converge, so the supplies rise at t = 0.
+
+* The whole converter runs with ngspice's own charge tolerance. With the
+* looser chgtol=1e-13 of the block benches its transient stalls now and then
+* ('timestep too small') as the comparator output switches.
+.option chgtol=1e-14
+
 * supplies
 vdda vdda_src 0 {vdd}
 rdda vdda_src VDDA 0.5

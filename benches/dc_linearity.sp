@@ -36,7 +36,7 @@ vinn inn_src 0 pwl(0 {cm+0.225}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 57.5u
+tran 1n 57.5u 0 20n uic
 wrdata converter.txt v(inp_src) v(inn_src) v(DONE) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7) v(CODE8) v(CODE9)
 .endc
 .end

@@ -10,7 +10,7 @@ vinn inn_src 0 {cm-0.2}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 12u
+tran 1n 12u 0 20n uic
 wrdata converter.txt i(vdda) i(vref)
 .endc
 .end

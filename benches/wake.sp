@@ -10,7 +10,7 @@ vinn inn_src 0 {cm-0.1}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 23.5u
+tran 1n 23.5u 0 20n uic
 wrdata converter.txt v(pd_src) v(DONE) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7) v(CODE8) v(CODE9)
 .endc
 .end

@@ -48,15 +48,19 @@ the sign-off configuration.
      - Vos = α·VLSB·(DNL512 - DNL511)/2, then the predicted code and its
        neighbours, keeping the best. Unit capacitors of 2.5 × 2.5 µm.
      - tests/test_trim.py on synthetic charge-sharing transfer curves, offsets
-       of both signs, 1.5 mV and 12 mV, at α 2 and 3; msb_dnl on transistors.
-       Tests on the model come later.
+       of both signs, 1.5 mV and 12 mV, at α 2 and 3, and tests/test_searches.py
+       through the transition searches of msb_dnl. msb_dnl on transistors runs
+       outside CI (make msb-dnl). Tests on the model come later.
    * - R4
      - The CPU plan summed to 180 to 280 CPU-minutes with faults, against 150.
      - serious
      - Searches inside one ngspice process, points from power-down, MSB-only
        runs for T512, the CPU of one conversion measured first and the plan
        re-budgeted from it.
-     - doc/cpu_budget.rst, with the measured conversion and the whole CI run.
+     - The CPU budget document, with the measured conversion and the whole
+       CI run.
+       One conversion costs about 60 CPU-seconds, so msb_dnl stays outside CI
+       and its row stays pending.
    * - R5
      - At ss_cold near 0.54 V both devices of the transmission gate are below
        threshold, so a near-Nyquist sine sees a signal-dependent time constant

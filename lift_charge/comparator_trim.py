@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from lift_charge.spice import Session, SimulationError
+from lift_charge.spice import Session, SimulationError, TimestepError
 from trim.procedure import CODES, walk_to_smallest
 
 TRIM_TEMPERATURE = 27.0
@@ -16,7 +16,6 @@ BENCH = """comparator trip-point search
 .include {header}
 .include {netlist}
 .include {stdcells}
-.option method=gear reltol=1e-4
 .param vd=0 trim_code=32
 {trim_sources}
 vdda VDDA 0 {{vdd}}
@@ -51,10 +50,17 @@ class TripSearch:
         self.session = session
         self.supply = supply
         self.found = {}
+        self.retries = 0
 
     def decides_high(self, vd, code, temperature):
         self.session.run(f"alterparam vd={vd:.9g}\nalterparam trim_code={code}\nreset\noption temp={temperature:g}")
-        self.session.run("tran 0.2n 60n")
+        try:
+            self.session.run("tran 0.2n 60n")
+        except TimestepError:
+            # The kit's models now and then stall on one trial (seen at ss_cold).
+            # The same trial with a finer maximum step goes through.
+            self.retries += 1
+            self.session.run("tran 0.02n 60n 0 0.02n")
         outp = self.session.value("outp_end", "meas tran outp_end find v(outp) at=58n")
         outn = self.session.value("outn_end", "meas tran outn_end find v(outn) at=58n")
         if (outp > self.supply / 2) == (outn > self.supply / 2):
@@ -130,6 +136,7 @@ def main():
     print(f"residual_offset_mv = {1e3 * abs(offset(code)):.4f}")
     print(f"trim_code_27c = {code_27c}")
     print(f"drift_27c_mv = {1e3 * abs(drift):.4f}")
+    print(f"retried_trials = {search.retries}")
 
 
 if __name__ == "__main__":

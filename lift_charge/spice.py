@@ -16,6 +16,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class TimestepError(SimulationError):
+    """The transient gave up with 'timestep too small'."""
+
+
 class Session:
     def __init__(self, deck, log):
         self.log = open(log, "w")
@@ -45,7 +49,8 @@ class Session:
             raise SimulationError(f"ngspice stopped during: {text}")
         for line in lines:
             if ERROR_PATTERN.search(line):
-                raise SimulationError(f"{line.strip()} (after: {text})")
+                kind = TimestepError if "timestep too small" in line.lower() else SimulationError
+                raise kind(f"{line.strip()} (after: {text})")
         return lines
 
     def values(self, text):

@@ -1,0 +1,121 @@
+CPU budget
+==========
+
+Every whole-converter bench simulates all three analog blocks as transistors
+(about 460 PSP instances, 256 of them in the DAC), the kit's standard cells at
+the logic boundary and the logic through d_cosim. ngspice spends about 18 ms
+on each time point of this netlist, and a decision cycle needs several hundred
+points, so one conversion costs about a minute of CPU. The plan assumed 10 s.
+
+Measured runs
+-------------
+
+The figures below are the user CPU time of one ``signoff sim`` run of the
+named bench on this machine (one ngspice thread), with the solver options of
+the sign-off configuration: ``method=gear reltol=1e-4``, with
+``chgtol=1e-14`` for the whole converter and ``chgtol=1e-13`` for the block
+benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Simulated
+     - CPU
+   * - dc_linearity, 8 points
+     - tt / ss_cold / ff_hot
+     - 57.5 us
+     - 713 / 703 / 686 s
+   * - wake
+     - tt / ss_cold / ff_hot
+     - 23.5 us
+     - 257 / 260 / 258 s
+   * - supply_current
+     - tt
+     - 25.5 us
+     - 410 s
+   * - powerdown
+     - ff_hot
+     - 12 us
+     - 58 s
+   * - comparator_trim, 8 samples
+     - tt / ss_cold / ff_hot
+     -
+     - 453 / 732 / 680 s
+   * - comparator_trip, dac_order and track_hold_sine together
+     - tt / ss_cold / ff_hot
+     -
+     - 126 / 127 / 123 s
+   * - comparator_noise, dac_settle, track_hold_step
+     - tt
+     -
+     - 7, 10, 2 s
+
+One dc_linearity point (power-down, wake and one conversion, 6.5 us) costs
+about 89 s. Power-down is cheap because nothing switches, so nearly all of it
+is the conversion. An MSB-only trial (2.45 us) costs about half a
+conversion. With the looser ``chgtol=1e-13`` a point cost 64 s, but the
+transient then stalled at random decisions (see the note on converter
+transient stalls).
+
+The whole run
+-------------
+
+Per corner, the sign-off run has 8 dc_linearity points and 3 wake
+conversions, with 4 conversions of supply_current at tt and one power-down
+transient at ff_hot, about 37 conversions in all against the plan's 41. The
+measured runs above add up to about 94 CPU-minutes, inside the 150
+CPU-minutes of the plan, and the whole-converter benches take 56 of them.
+Without msb_dnl the later benches (offset_agreement with about 16
+conversions a corner, the model, the logic flow and the planted faults) must
+fit in the remaining 56 CPU-minutes, which offset_agreement alone would
+nearly fill at 89 s a conversion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - CPU
+   * - ``signoff run signoff/lift_charge.toml`` on 8 cores, first cut with
+       ``chgtol=1e-13`` everywhere
+     - 13 min
+     - 72 CPU-minutes
+   * - ``.ci/run`` on 8 cores, this tree, in a fresh clone
+     - to be filled from the run
+     - to be filled from the run
+
+The production trim
+-------------------
+
+msb_dnl is the exception. The trim on the transistors searches T511, T512 and
+T513 at 0.04 LSB for every code it measures, at the two probe codes, the
+predicted code and its neighbours, and measures the kept code again at the
+corner's temperature. That is about 9 bisection steps a transition and five
+to six codes, roughly 100 conversion-equivalents with T512 taken from
+MSB-only runs, or over two hours of CPU for one sample at one corner by our
+estimate. The row asks for 2 samples at 3 corners, so msb_dnl alone would take
+more than ten CPU-hours, several times the whole budget.
+
+We have cut what can be cut within the row: every trial starts from
+power-down with no settling conversion, all trials of a sample run in one
+ngspice process with ``alterparam`` and ``reset``, T512 comes from MSB-only
+runs, brackets start from the previous transition, and a code measured once
+is never measured again. That is still far from CI, so msb_dnl runs outside
+it with ``make msb-dnl`` (configuration ``runs/msb_dnl.toml``), and the row
+stays on the pending list. Its recorded results are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - Trim code
+     - DNL of codes 511 and 512
+     - Conversions
+     - CPU
+   * - tt, 1 and 2
+     - running
+     -
+     -
+     -
