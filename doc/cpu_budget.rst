@@ -82,9 +82,10 @@ nearly fill at 89 s a conversion.
        ``chgtol=1e-13`` everywhere
      - 13 min
      - 72 CPU-minutes
-   * - ``.ci/run`` on 8 cores, this tree, in a fresh clone
-     - to be filled from the run
-     - to be filled from the run
+   * - ``.ci/run`` on 8 cores in a fresh clone, with ``chgtol=1e-14`` for the
+       converter, while msb_dnl ran on two of the cores
+     - 15 min
+     - 90 CPU-minutes
 
 The production trim
 -------------------

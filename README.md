@@ -64,7 +64,7 @@ here comes from an extracted layout or from a model yet.
 | trim range, 8 samples | ≥ 15 mV | at least 19.4 / 16.4 / 22.2 mV | comparator_trim | tt / ss_cold / ff_hot |
 | comparator offset before trim, sigma of 8 samples | reported | 1.01 / 1.02 / 1.03 mV | comparator_trim | tt / ss_cold / ff_hot |
 | offset at the corner with the code trimmed at 27 C, 8 samples | reported | at most 0.29 / 0.46 / 0.32 mV | comparator_trim | tt / ss_cold / ff_hot |
-| comparator input-referred noise, estimated from .noise | ≤ 0.3 mV rms | 0.060 mV rms | comparator_noise | tt |
+| comparator input-referred noise, estimated from .noise | ≤ 0.3 mV rms | 0.060 / 0.045 / 0.081 mV rms | comparator_noise | tt / ss_cold / ff_hot |
 | comparator decision at 0.1 mV overdrive | | 8.4 / 12.2 / 6.6 ns | comparator_trip | tt / ss_cold / ff_hot |
 | track-and-hold sampled error, near-Nyquist full-scale sine | | 0.008 / 0.134 / 0.022 LSB rms | track_hold_sine | tt / ss_cold / ff_hot |
 | DAC polarity settled before a sharing switch closes | | 2.38 / 2.83 / 1.97 ns | dac_order | tt / ss_cold / ff_hot |
