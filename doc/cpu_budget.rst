@@ -86,6 +86,15 @@ nearly fill at 89 s a conversion.
        converter, while msb_dnl ran on two of the cores
      - 15 min
      - 90 CPU-minutes
+   * - ``.ci/run`` on 8 cores in a fresh clone of commit 930dbd5, while
+       msb_dnl ran on four of the cores
+     - 37 min, then SIGNOFF FAIL
+     - dc_linearity timed out at 20 minutes at all three corners
+
+The time-out of each whole-converter bench in the sign-off configuration is
+now about three times its measured CPU (40 minutes for dc_linearity and
+comparator_trim, 25 for supply_current), so that a machine with fewer free
+cores still finishes; the run that failed above is why.
 
 The production trim
 -------------------

@@ -59,7 +59,8 @@ the sign-off configuration.
        re-budgeted from it.
      - The CPU budget document, with the measured conversion and the whole
        CI run.
-       One conversion costs about 60 CPU-seconds, so msb_dnl stays outside CI
+       One conversion costs about 89 CPU-seconds (dc_linearity at tt), so
+       msb_dnl stays outside CI
        and its row stays pending.
    * - R5
      - At ss_cold near 0.54 V both devices of the transmission gate are below
