@@ -88,7 +88,7 @@ nearly fill at 89 s a conversion.
      - 90 CPU-minutes
    * - ``.ci/run`` on 8 cores in a fresh clone of commit 930dbd5, while
        msb_dnl ran on four of the cores
-     - 37 min, then SIGNOFF FAIL
+     - about 35 min, then SIGNOFF FAIL
      - dc_linearity timed out at 20 minutes at all three corners
 
 The time-out of each whole-converter bench in the sign-off configuration is
