@@ -90,6 +90,11 @@ nearly fill at 89 s a conversion.
        msb_dnl ran on four of the cores
      - about 35 min, then SIGNOFF FAIL
      - dc_linearity timed out at 20 minutes at all three corners
+   * - ``.ci/run`` on 8 cores in a fresh clone of commit 7e75921, with
+       the long msb_dnl runs stopped while it ran (user time from ``time``,
+       build and tests included)
+     - 15 min 19 s, SIGNOFF OPEN
+     - 108 CPU-minutes
 
 The time-out of each whole-converter bench in the sign-off configuration is
 now about three times its measured CPU (40 minutes for dc_linearity and
