@@ -108,10 +108,10 @@ msb_dnl is the exception. The trim on the transistors searches T511, T512 and
 T513 at 0.04 LSB for every code it measures, at the two probe codes, the
 predicted code and its neighbours, and measures the kept code again at the
 corner's temperature. That is about 9 bisection steps a transition and five
-to six codes, roughly 100 conversion-equivalents with T512 taken from
-MSB-only runs, or over two hours of CPU for one sample at one corner by our
-estimate. The row asks for 2 samples at 3 corners, so msb_dnl alone would take
-more than ten CPU-hours, several times the whole budget.
+to six codes. The run at tt below took 127.7 conversion-equivalents (T512
+from MSB-only runs) and about 3.2 CPU-hours for each sample. The row asks for
+2 samples at 3 corners, so msb_dnl alone takes about twenty CPU-hours, eight
+times the whole budget.
 
 We have cut what can be cut within the row: every trial starts from
 power-down with no settling conversion, all trials of a sample run in one
@@ -119,7 +119,12 @@ ngspice process with ``alterparam`` and ``reset``, T512 comes from MSB-only
 runs, brackets start from the previous transition, and a code measured once
 is never measured again. That is still far from CI, so msb_dnl runs outside
 it with ``make msb-dnl`` (configuration ``runs/msb_dnl.toml``), and the row
-stays on the pending list. Its recorded results are below.
+stays on the pending list. Its recorded results are below, each from
+``make msb-dnl MSB_CORNERS=CORNER`` (``signoff sim runs/msb_dnl.toml msb_dnl
+--corner CORNER --samples 2``) on commit 930dbd5 with the two samples on two
+cores. The CPU is the time of each sample's one ngspice process: its wall
+time less the 17 minutes for which it was stopped while the CI run had the
+cores.
 
 .. list-table::
    :header-rows: 1
@@ -129,8 +134,30 @@ stays on the pending list. Its recorded results are below.
      - DNL of codes 511 and 512
      - Conversions
      - CPU
-   * - tt, 1 and 2
+   * - tt, 1
+     - 32 (estimates -0.95, -0.24 and +0.37 mV at 31, 32 and 33)
+     - -0.109 and -0.359 LSB
+     - 127.7
+     - about 3 h 12 min
+   * - tt, 2
+     - 35 (estimates -0.67, -0.09 and +0.55 mV at 34, 35 and 36)
+     - -0.328 and -0.422 LSB
+     - 127.7
+     - about 3 h 12 min
+   * - ff_hot, 1 and 2
      - running
      -
      -
      -
+   * - ss_cold
+     - not run
+     -
+     -
+     -
+
+At tt the row's figure, the larger DNL magnitude of the two codes, is 0.359 and
+0.422 LSB against 0.5, met on the schematic with 0.08 LSB to spare. The trim's own estimate of the
+offset left at the kept code is 0.24 and 0.09 mV. Both codes are narrower
+than an LSB in both samples, which an offset does not do (it widens one code
+and narrows the other); the cause of that common narrowing is not found yet,
+and it takes most of the row's margin.
