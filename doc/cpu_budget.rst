@@ -109,7 +109,8 @@ T513 at 0.04 LSB for every code it measures, at the two probe codes, the
 predicted code and its neighbours, and measures the kept code again at the
 corner's temperature. That is about 9 bisection steps a transition and five
 to six codes. The run at tt below took 127.7 conversion-equivalents (T512
-from MSB-only runs) and about 3.2 CPU-hours for each sample. The row asks for
+from MSB-only runs) and about 3.2 CPU-hours for each sample, and the one at
+ff_hot, which measures the kept code again at 85 C, 149.9 and about 3.8. The row asks for
 2 samples at 3 corners, so msb_dnl alone takes about twenty CPU-hours, eight
 times the whole budget.
 
@@ -144,11 +145,16 @@ cores.
      - -0.328 and -0.422 LSB
      - 127.7
      - about 3 h 12 min
-   * - ff_hot, 1 and 2
-     - running
-     -
-     -
-     -
+   * - ff_hot, 1
+     - 32 at 27 C (estimates -0.92, -0.18 and +0.40 mV at 31, 32 and 33), held at 85 C
+     - -0.141 and -0.328 LSB at 85 C
+     - 149.9
+     - about 3 h 48 min
+   * - ff_hot, 2
+     - 35 at 27 C (estimates -0.70, -0.06 and +0.55 mV at 34, 35 and 36), held at 85 C
+     - -0.609 and -0.391 LSB at 85 C
+     - 149.9
+     - about 3 h 48 min
    * - ss_cold
      - not run
      -
@@ -161,3 +167,10 @@ offset left at the kept code is 0.24 and 0.09 mV. Both codes are narrower
 than an LSB in both samples, which an offset does not do (it widens one code
 and narrows the other); the cause of that common narrowing is not found yet,
 and it takes most of the row's margin.
+
+At ff_hot the second sample misses the row: 0.609 LSB against 0.5, with both
+codes narrow again (together 1.0 LSB short of two LSB). The offset that the
+two widths give at 85 C is about 0.2 mV, in line with the drift that
+comparator_trim reports, so the miss comes from the common narrowing, not from
+the drift of a 27 C trim. The note on narrow codes beside the MSB transition
+under doc/failures/ keeps what is known of it.

@@ -69,7 +69,7 @@ here comes from an extracted layout or from a model yet.
 | track-and-hold sampled error, near-Nyquist full-scale sine | | 0.008 / 0.134 / 0.022 LSB rms | track_hold_sine | tt / ss_cold / ff_hot |
 | DAC polarity settled before a sharing switch closes | | 2.38 / 2.83 / 1.97 ns | dac_order | tt / ss_cold / ff_hot |
 | DAC sharing settled after 125 ns | | 0.004 LSB | dac_settle | tt |
-| largest DNL magnitude of codes 511 and 512 after the production trim, 2 samples (msb_dnl_trimmed, from `signoff sim runs/msb_dnl.toml`, outside CI) | ≤ 0.5 LSB | 0.359 / 0.422 LSB | msb_dnl | tt |
+| largest DNL magnitude of codes 511 and 512 after the production trim, 2 samples (msb_dnl_trimmed, from `signoff sim runs/msb_dnl.toml`, outside CI) | ≤ 0.5 LSB | 0.359 / 0.422 LSB at tt; 0.328 / 0.609 LSB at ff_hot, not met; ss_cold not run | msb_dnl | tt / ff_hot |
 
 The slope of the eight codes at tt is 1004 codes per volt against 1024, so
 the effective α is about 1.96 rather than 2 (C_TH plus the parasitic of P and
