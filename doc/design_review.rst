@@ -117,4 +117,8 @@ the sign-off configuration.
      - msb_dnl trims at 27 C and holds that code at the corner's temperature.
        The input pair is sized for about 1 mV of untrimmed spread, and
        comparator_trim reports the drift from a 27 C trim.
-     - comparator_trim (offset_drift_from_27c_trim); msb_dnl.
+     - comparator_trim (offset_drift_from_27c_trim); msb_dnl outside CI,
+       where the kept 27 C code leaves about 0.2 mV at 85 C on both ff_hot
+       samples. The row still misses at ff_hot on one sample, from codes
+       511 and 512 both narrow (note on narrow codes beside the MSB
+       transition).
