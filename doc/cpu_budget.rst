@@ -120,10 +120,11 @@ ngspice process with ``alterparam`` and ``reset``, T512 comes from MSB-only
 runs, brackets start from the previous transition, and a code measured once
 is never measured again. That is still far from CI, so msb_dnl runs outside
 it with ``make msb-dnl`` (configuration ``runs/msb_dnl.toml``), and the row
-stays on the pending list. Its recorded results are below, each from
-``make msb-dnl MSB_CORNERS=CORNER`` (``signoff sim runs/msb_dnl.toml msb_dnl
---corner CORNER --samples 2``) on commit 930dbd5 with the two samples on two
-cores. The CPU is the time of each sample's one ngspice process: its wall
+stays on the pending list. Its recorded results are below, each from the
+command that ``make msb-dnl`` runs, ``signoff sim runs/msb_dnl.toml msb_dnl
+--corner CORNER --samples 2``, started by hand after ``make all`` on the
+sources of commit 930dbd5, with the two samples on two cores. All are from
+the schematic. The CPU is the time of each sample's one ngspice process: its wall
 time less the 17 minutes for which it was stopped while the CI run had the
 cores.
 
