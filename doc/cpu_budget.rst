@@ -95,6 +95,11 @@ nearly fill at 89 s a conversion.
        build and tests included)
      - 15 min 19 s, SIGNOFF OPEN
      - 108 CPU-minutes
+   * - ``.ci/run`` on 8 cores in a fresh clone of commit da2f040, nothing
+       else running (user time from ``time``, build and tests included)
+     - 20 min 7 s, SIGNOFF OPEN, the same figures
+     - 136 CPU-minutes; why it took 28 more than the run above is not found
+       yet, and it leaves 14 CPU-minutes of the 150
 
 The time-out of each whole-converter bench in the sign-off configuration is
 now about three times its measured CPU (40 minutes for dc_linearity and
