@@ -6,7 +6,7 @@ CONFIG := signoff/lift_charge.toml
 COSIM := build/cosim/sar_logic_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all setup cosim cells lint convert test signoff msb-dnl clean
+.PHONY: all setup cosim cells lint convert test signoff msb-dnl crossings clean
 
 all: cosim cells
 
@@ -46,13 +46,33 @@ test: setup all lint
 signoff: setup all
 	$(SIGNOFF) run $(CONFIG)
 
-# The production trim on the transistors takes about an hour of CPU for each
-# sample and corner, so it runs here rather than in CI.
+# The production trim with both neighbours of its code measured, a reference
+# for the trim that CI runs. It takes one to two CPU-hours a sample and corner.
 MSB_CORNERS ?= tt ss_cold ff_hot
 msb-dnl: setup all
 	for corner in $(MSB_CORNERS); do \
-		$(SIGNOFF) sim runs/msb_dnl.toml msb_dnl --corner $$corner --samples 2 --out build/long/msb_dnl_$$corner; \
+		$(SIGNOFF) sim runs/msb_dnl.toml msb_dnl_full --corner $$corner --samples 2 --out build/long/msb_dnl_$$corner; \
 	done
+
+# Each block's shortest bench at the crossings, and dc_linearity at 8 MHz.
+# Every run is kept, and a failed one is listed in the summary and fails the
+# target after the rest have run.
+CROSSING_CORNERS ?= ss_cold ff_hot_low ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES ?= track_hold_step dac_settle dac_weights comparator_trip
+crossings: setup all
+	mkdir -p build/crossings
+	rm -f build/crossings/summary.txt
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+		if $(SIGNOFF) sim runs/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+			> build/crossings/$$bench.$$corner.log 2>&1; then result=ran; else result=FAILED; fi; \
+		echo "$$result $$bench $$corner" >> build/crossings/summary.txt; \
+	done; done
+	if $(SIGNOFF) sim runs/crossings.toml dc_linearity --corner ss_cold --at fclk=8e6 \
+		--out build/crossings/dc_linearity_8mhz.ss_cold > build/crossings/dc_linearity_8mhz.ss_cold.log 2>&1; \
+		then result=ran; else result=FAILED; fi; echo "$$result dc_linearity_8mhz ss_cold" >> build/crossings/summary.txt
+	grep -h "^row " build/crossings/*.log >> build/crossings/summary.txt || true
+	cat build/crossings/summary.txt
+	! grep -q FAILED build/crossings/summary.txt
 
 clean:
 	rm -rf build

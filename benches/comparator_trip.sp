@@ -45,7 +45,7 @@ xwiren outn 0 cparasitic c=5f
 
 .control
 option noinit
-set codes = ( 0 15 16 31 32 47 48 63 )
+set codes = ( 0 1 2 3 4 7 8 15 16 31 32 47 48 63 )
 foreach code $codes
   let k = 0
   while k < 6
@@ -77,6 +77,26 @@ foreach code $codes
   echo "vos_code{$code}_mv = $&trip_mv"
   let vos{$code} = (low + high)/2
 end
+
+* steps across the carries into each bit, and the mean step
+* A carry into bit k swaps bits 0 to k-1 for bit k, so its step shows how well
+* C_k matches the sum of the units below it.
+let carry1 = abs(vos2 - vos1)
+let carry2 = abs(vos4 - vos3)
+let carry3 = abs(vos8 - vos7)
+let carry4 = abs(vos16 - vos15)
+let carry5 = abs(vos32 - vos31)
+let carry4_high = abs(vos48 - vos47)
+let largest = abs(vos1 - vos0)
+foreach step carry1 carry2 carry3 carry4 carry5 carry4_high
+  if $step > largest
+    let largest = $step
+  end
+end
+let carry_mv = 1000*largest
+let mean_mv = 1000*abs(vos63 - vos0)/63
+echo "max_carry_step_mv = $&carry_mv"
+echo "mean_step_mv = $&mean_mv"
 
 * decision time and charge at code 32, overdrive 0.1 mV about its trip point
 * The first decision sets OUTP low, the second (0.1 mV above the trip point)

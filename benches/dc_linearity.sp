@@ -1,9 +1,11 @@
 dc_linearity: eight DC inputs, one conversion each from power-down
 .include $ROOT/benches/converter_fixture.spice
 
-* Each point: 1.5 us of power-down while the input moves, then one conversion.
+* Each point: 1.5 us of power-down while the input moves, then one conversion
+* of 20 clock cycles, wake-up included. At 8 MHz the last point is followed by
+* power-down to the end of the record.
 .save v(inp_src) v(inn_src)
-.param point=6.5u
+.param point={1.5u+20/fclk}
 vrst rst_src 0 pwl(0 0 0.6u 0 0.601u {vddd})
 vpd pd_src 0 pwl(0 {vddd}
 + {1*point-0.001u} {vddd} {1*point} 0 {2*point-1.5u} 0 {2*point-1.499u} {vddd}

@@ -13,8 +13,8 @@ xclock_p clock clock_b VDDA VDDA sg13_lv_pmos w=2u l=0.13u $ 2x nmos for equal e
 xtail tail clock VSS VSS sg13_lv_nmos w=1u l=1.3u
 
 * input pair, drains are the integrating nodes Di+ (dip) and Di- (din)
-* W/L of 340 keeps the pair in weak inversion at every corner, and 42 um^2 of
-* gate per side sets the threshold mismatch near 0.85 mV.
+* W/L of 200 keeps the pair in weak inversion at every corner. Its 32 um^2 of
+* gate per side leaves about 1 mV sigma of untrimmed offset.
 xinput_p dip INP tail VSS sg13_lv_nmos w=80u l=0.4u ng=8
 xinput_n din INN tail VSS sg13_lv_nmos w=80u l=0.4u ng=8
 
@@ -87,16 +87,19 @@ xtrim_t5n trim_t5 trim_b5 VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ static, slow is f
 xtrim_t5p trim_t5 trim_b5 VDDA VDDA sg13_lv_pmos w=0.3u l=0.3u $ static, slow is fine
 
 * trim bank on Di+
-* The areas grow by less than 2x a bit. C4 and C5 were trimmed against trip
-* points at tt so that the steps across the carries at codes 15 to 16 and 31
-* to 32 match the others, because a heavy C5 leaves its extra step at the
-* neutral point, where most parts trim.
-xbank_cp0 dip bank_p0 cap_cmim w=1.17u l=1.285u $ one step, near the MIM.a minimum
-xbank_cp1 dip bank_p1 cap_cmim w=1.595u l=1.77u $ 2 steps
-xbank_cp2 dip bank_p2 cap_cmim w=2.24u l=2.45u $ 4 steps
-xbank_cp3 dip bank_p3 cap_cmim w=3.18u l=3.435u $ 8 steps
-xbank_cp4 dip bank_p4 cap_cmim w=4.145u l=5.3u $ 16 steps
-xbank_cp5 dip bank_p5 cap_cmim w=6.33u l=6.95u $ 32 steps
+* The areas grow by less than 2x a bit, because a unit's switch junction is
+* part of its load when it is off. The kit scales the plate area term of
+* cap_cmim over its corners but not the edge term, so the large bits gain on
+* the small ones at ff_hot and lose at ss_cold. The bits were sized against
+* trip points at ff_hot, where the steps are largest, so that every carry
+* there stays under 0.7 mV, and the whole bank so that ss_cold still spans
+* 15 mV each way.
+xbank_cp0 dip bank_p0 cap_cmim w=1.14u l=1.235u $ one step, MIM.a minimum width
+xbank_cp1 dip bank_p1 cap_cmim w=1.53u l=1.7u $ 2 steps
+xbank_cp2 dip bank_p2 cap_cmim w=2.145u l=2.345u $ 4 steps
+xbank_cp3 dip bank_p3 cap_cmim w=3.03u l=3.27u $ 8 steps
+xbank_cp4 dip bank_p4 cap_cmim w=3.945u l=5.04u $ 16 steps
+xbank_cp5 dip bank_p5 cap_cmim w=6.015u l=6.61u $ 32 steps
 xbank_sp0 bank_p0 trim_t0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, its junction is part of the unit
 xbank_sp1 bank_p1 trim_t1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, its junction is part of the unit
 xbank_sp2 bank_p2 trim_t2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, its junction is part of the unit
@@ -117,12 +120,12 @@ xbank_ep4 precharge_p4 trim_t4 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum,
 xbank_ep5 precharge_p5 trim_t5 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum, enables the reset of an unused unit
 
 * trim bank on Di-
-xbank_cn0 din bank_n0 cap_cmim w=1.17u l=1.285u $ one step, near the MIM.a minimum
-xbank_cn1 din bank_n1 cap_cmim w=1.595u l=1.77u $ 2 steps
-xbank_cn2 din bank_n2 cap_cmim w=2.24u l=2.45u $ 4 steps
-xbank_cn3 din bank_n3 cap_cmim w=3.18u l=3.435u $ 8 steps
-xbank_cn4 din bank_n4 cap_cmim w=4.145u l=5.3u $ 16 steps
-xbank_cn5 din bank_n5 cap_cmim w=6.33u l=6.95u $ 32 steps
+xbank_cn0 din bank_n0 cap_cmim w=1.14u l=1.235u $ one step, MIM.a minimum width
+xbank_cn1 din bank_n1 cap_cmim w=1.53u l=1.7u $ 2 steps
+xbank_cn2 din bank_n2 cap_cmim w=2.145u l=2.345u $ 4 steps
+xbank_cn3 din bank_n3 cap_cmim w=3.03u l=3.27u $ 8 steps
+xbank_cn4 din bank_n4 cap_cmim w=3.945u l=5.04u $ 16 steps
+xbank_cn5 din bank_n5 cap_cmim w=6.015u l=6.61u $ 32 steps
 xbank_sn0 bank_n0 trim_b0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, its junction is part of the unit
 xbank_sn1 bank_n1 trim_b1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, its junction is part of the unit
 xbank_sn2 bank_n2 trim_b2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, its junction is part of the unit

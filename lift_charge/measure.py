@@ -82,12 +82,8 @@ def decode_codes(time, done, bits, supply):
     return results
 
 
-def best_fit_error(inputs, codes, gain=None, gain_tolerance=0.1):
-    """Largest distance in LSB of the codes from their least-squares line.
-
-    With gain (codes per volt) given, a line whose slope is further from it than
-    gain_tolerance fails, so that a converter stuck at one code is no pass.
-    """
+def best_fit_line(inputs, codes):
+    """Slope and intercept of the least-squares line through the codes."""
     inputs = np.asarray(inputs, dtype=float)
     codes = np.asarray(codes, dtype=float)
     if inputs.shape != codes.shape or inputs.ndim != 1:
@@ -99,8 +95,20 @@ def best_fit_error(inputs, codes, gain=None, gain_tolerance=0.1):
     if np.ptp(inputs) == 0:
         raise MeasurementError("all inputs are equal")
     slope, intercept = np.polyfit(inputs, codes, 1)
+    return float(slope), float(intercept)
+
+
+def best_fit_error(inputs, codes, gain=None, gain_tolerance=0.1):
+    """Largest distance in LSB of the codes from their least-squares line.
+
+    With gain (codes per volt) given, a line whose slope is further from it than
+    gain_tolerance fails, so that a converter stuck at one code is no pass.
+    """
+    slope, intercept = best_fit_line(inputs, codes)
     if gain is not None and abs(slope / gain - 1) > gain_tolerance:
         raise MeasurementError(f"the codes rise {slope:.1f} per volt, not about {gain:.0f}")
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes, dtype=float)
     return float(np.max(np.abs(codes - (slope * inputs + intercept))))
 
 

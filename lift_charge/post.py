@@ -7,11 +7,14 @@ from pathlib import Path
 import numpy as np
 
 from lift_charge.measure import (
-    MeasurementError, best_fit_error, column, crossings, decode_codes, first_valid_periods,
+    MeasurementError, best_fit_error, best_fit_line, column, crossings, decode_codes, first_valid_periods,
     mean_current, read_wrdata, sine_fit_residual, VLSB,
 )
 
 PERIOD = 16 / 4e6
+
+# 511 units shared at alpha = 2 with a 1.0 V reference
+IDEAL_GAIN = 2 * 511 / 1.0
 
 
 def run_folder():
@@ -51,6 +54,9 @@ def dc_linearity(folder):
         print(f"input_{index}_mv = {1e3 * vin:.1f}")
         print(f"code_{index} = {code}")
     print(f"max_error_lsb = {best_fit_error(inputs, values, gain=1 / VLSB):.3f}")
+    slope, _ = best_fit_line(inputs, values)
+    print(f"slope_codes_per_v = {slope:.2f}")
+    print(f"slope_error_pct = {100 * abs(slope / IDEAL_GAIN - 1):.3f}")
 
 
 def wake(folder):

@@ -5,8 +5,12 @@ import numpy as np
 BITS = 10
 
 
-def convert(vin, vos, alpha, vref=1.0, cap_errors=None):
-    """Codes of the inputs vin for a comparator offset vos."""
+def convert(vin, vos, alpha, vref=1.0, cap_errors=None, first_shift=0.0):
+    """Codes of the inputs vin for a comparator offset vos.
+
+    first_shift is added to the offset of the first decision alone, as a
+    comparator that remembers its previous decisions would show it.
+    """
     vin = np.atleast_1d(np.asarray(vin, dtype=float))
     caps = np.array([2.0 ** k for k in range(BITS - 1)])
     if cap_errors is not None:
@@ -16,7 +20,8 @@ def convert(vin, vos, alpha, vref=1.0, cap_errors=None):
     capacitance = np.full_like(vin, c_th_half)
     code = np.zeros(vin.shape, dtype=int)
     for bit in range(BITS - 1, -1, -1):
-        decision = charge / capacitance - vos > 0
+        shift = first_shift if bit == BITS - 1 else 0.0
+        decision = charge / capacitance - vos - shift > 0
         code |= decision.astype(int) << bit
         if bit:
             cap = caps[bit - 1]

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from lift_charge.measure import (
-    MeasurementError, best_fit_error, crossings, decode_codes, first_valid_periods,
+    MeasurementError, best_fit_error, best_fit_line, crossings, decode_codes, first_valid_periods,
     mean_current, read_wrdata, sine_fit_residual,
 )
 
@@ -68,6 +68,19 @@ def test_stuck_converter_fails_the_gain():
         best_fit_error(inputs, np.full(8, 1023), gain=1024)
     with pytest.raises(MeasurementError):
         best_fit_error(inputs, 512 * inputs + 512, gain=1024)
+
+
+def test_best_fit_line_known_slope():
+    inputs = np.linspace(-0.45, 0.45, 8)
+    assert best_fit_line(inputs, 1022 * inputs + 511.5) == pytest.approx((1022, 511.5))
+    assert best_fit_line(inputs[::-1], -1004 * inputs[::-1] + 3) == pytest.approx((-1004, 3))
+
+
+def test_best_fit_line_bad_input():
+    with pytest.raises(MeasurementError):
+        best_fit_line([0, 1, 2], [0, 1])
+    with pytest.raises(MeasurementError):
+        best_fit_line([0, 0, 0], [0, 1, 2])
 
 
 def test_best_fit_error_bad_input():

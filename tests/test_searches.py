@@ -28,11 +28,11 @@ def true_transitions(vos):
     return [lowest_input_reaching(code, vos, ALPHA) for code in (511, 512, 513)]
 
 
-@pytest.mark.parametrize("vos", [1.5e-3, -1.5e-3, 12e-3, -12e-3])
+@pytest.mark.parametrize("vos", [0.3e-3, -0.3e-3, 1.5e-3, -1.5e-3, 12e-3, -12e-3])
 def test_mid_scale_transitions(vos):
     found = msb_dnl.MidScale(FakeConverter(lambda code: vos)).transitions(32, 27.0)
     for value, truth in zip(found, true_transitions(vos)):
-        assert value == pytest.approx(truth, abs=msb_dnl.RESOLUTION)
+        assert value == pytest.approx(truth, abs=msb_dnl.RESOLUTION / 2)
 
 
 def test_mid_scale_asks_each_code_once():
@@ -44,28 +44,90 @@ def test_mid_scale_asks_each_code_once():
     assert converter.conversions == used
 
 
-def test_bisect_widens_a_bracket_that_misses():
-    edge = 7.3e-3
-    found = msb_dnl.bisect(lambda vd: vd >= edge, -1e-3, 1e-3)
-    assert found == pytest.approx(edge, abs=msb_dnl.RESOLUTION)
+def test_a_good_bracket_costs_only_the_bisection():
+    calls = []
+    edge = 0.3e-3
+
+    def decides(vd):
+        calls.append(vd)
+        return vd >= edge
+
+    found = msb_dnl.transition(decides, 0.0, msb_dnl.VLSB)
+    assert found == pytest.approx(edge, abs=msb_dnl.RESOLUTION / 2)
+    assert len(calls) == 4
 
 
-@pytest.mark.parametrize("decides", [lambda vd: False, lambda vd: True, lambda vd: vd < 0.0])
-def test_bisect_without_a_rising_transition_fails(decides):
+@pytest.mark.parametrize("edge", [7.3e-3, -7.3e-3])
+def test_transition_widens_a_bracket_that_misses(edge):
+    found = msb_dnl.transition(lambda vd: vd >= edge, -1e-3, 1e-3)
+    assert found == pytest.approx(edge, abs=msb_dnl.RESOLUTION / 2)
+
+
+@pytest.mark.parametrize("decides", [lambda vd: False, lambda vd: True])
+def test_transition_without_an_edge_fails(decides):
     with pytest.raises(MeasurementError):
-        msb_dnl.bisect(decides, -1e-3, 1e-3)
+        msb_dnl.transition(decides, -1e-3, 1e-3)
+
+
+def test_known_decision_is_not_asked_again():
+    calls = []
+
+    def decides(vd):
+        calls.append(vd)
+        return vd >= -0.2e-3
+
+    msb_dnl.transition(decides, -msb_dnl.VLSB, 0.0, {0.0: True})
+    assert 0.0 not in calls
+
+
+@pytest.mark.parametrize("gain", [1.0, 0.98])
+def test_code_width_follows_the_gain(gain):
+    class Scaled(FakeConverter):
+        def code(self, vd, trim_code, temperature):
+            return super().code(gain * vd, trim_code, temperature)
+
+    width = msb_dnl.code_width(Scaled(lambda code: 0.0), 32, 27.0)
+    assert width == pytest.approx(msb_dnl.VLSB / gain, rel=3e-3)
+
+
+def test_code_width_of_a_dead_converter_fails():
+    class Stuck(FakeConverter):
+        def code(self, vd, trim_code, temperature):
+            return 512
+
+    with pytest.raises(MeasurementError):
+        msb_dnl.code_width(Stuck(lambda code: 0.0), 32, 27.0)
 
 
 @pytest.mark.parametrize("untrimmed", [12e-3, -12e-3, 1.5e-3, -1.5e-3])
-def test_trim_through_the_mid_scale_search(untrimmed):
-    step = 0.5 * msb_dnl.VLSB
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trim_through_the_mid_scale_search(untrimmed, sign):
+    step = sign * 0.6e-3
     offset_of_code = lambda code: untrimmed + (code - 31.5) * step
-    mid_scale = msb_dnl.MidScale(FakeConverter(offset_of_code))
-    result = msb_dnl.production_trim(lambda code: mid_scale.widths(code, 27.0), ALPHA, msb_dnl.VLSB,
-                                     msb_dnl.RESOLUTION)
-    assert abs(offset_of_code(result.code)) <= 0.5 * step + 1e-9
+    converter = FakeConverter(offset_of_code)
+    mid_scale = msb_dnl.MidScale(converter)
+    result = msb_dnl.production_trim(mid_scale.msb_shorted, lambda code: mid_scale.widths(code, 27.0), ALPHA,
+                                     msb_dnl.VLSB, msb_dnl.RESOLUTION, msb_dnl.TRIM_STEP)
+    assert abs(offset_of_code(result.code)) <= 0.5 * abs(step) + msb_dnl.RESOLUTION
     widths = mid_scale.widths(result.code, 27.0)
     assert max(abs(widths.below / msb_dnl.VLSB - 1), abs(widths.above / msb_dnl.VLSB - 1)) < 0.5
+    assert converter.conversions <= 40
+
+
+def test_corner_search_starts_from_the_trim_code():
+    # At the corner the offset has drifted by 0.3 mV; the brackets come from
+    # the 27 C transitions of the same code.
+    class Drifting(FakeConverter):
+        def code(self, vd, trim_code, temperature):
+            return super().code(vd - (0.3e-3 if temperature != 27.0 else 0.0), trim_code, temperature)
+
+    converter = Drifting(lambda code: 0.1e-3)
+    mid_scale = msb_dnl.MidScale(converter)
+    mid_scale.msb_shorted(32)
+    cold = mid_scale.transitions(32, 27.0)
+    hot = mid_scale.transitions(32, 85.0)
+    for before, after in zip(cold, hot):
+        assert after - before == pytest.approx(0.3e-3, abs=msb_dnl.RESOLUTION)
 
 
 class FakeTrip(comparator_trim.TripSearch):

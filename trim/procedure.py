@@ -3,8 +3,6 @@
 from dataclasses import dataclass
 
 CODES = 64
-FIRST_PROBE = 16
-SECOND_PROBE = 48
 
 
 class TrimError(ValueError):
@@ -38,22 +36,57 @@ def estimate_offset(widths, alpha, vlsb, resolution):
     return alpha * (widths.above - widths.below) / 2
 
 
+@dataclass(frozen=True)
+class Threshold:
+    """The pair of neighbouring codes between which CODE9 changes with the inputs shorted."""
+
+    low: int
+    high: int
+    rising: bool
+
+
+def threshold_codes(msb_shorted):
+    """Bisect the trim codes for the change of CODE9 with the inputs shorted.
+
+    msb_shorted(code) is CODE9 for a zero differential input. CODE9 is 1 while
+    the offset is negative, so a CODE9 that goes from 1 to 0 with the code
+    means that the offset rises with the code.
+    """
+    at_low, at_high = msb_shorted(0), msb_shorted(CODES - 1)
+    if at_low == at_high:
+        raise TrimError(f"CODE9 is {int(at_low)} at both end codes with the inputs shorted, "
+                        "so the offset lies outside the trim range")
+    low, high = 0, CODES - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if msb_shorted(middle) == at_low:
+            low = middle
+        else:
+            high = middle
+    return Threshold(low, high, rising=bool(at_low))
+
+
 @dataclass
 class TrimResult:
     code: int
     offset: float
     estimates: dict
+    threshold: Threshold
 
 
-def production_trim(measure, alpha, vlsb, resolution):
-    """Pick the trim code whose estimated offset is smallest.
+def production_trim(msb_shorted, measure, alpha, vlsb, resolution, step):
+    """Pick the trim code from the CODE9 threshold and the MSB-transition DNL.
 
-    measure(code) returns the Widths seen at that code. Two probe codes give a
-    line, its zero is measured, and then we step towards the smaller estimate
-    until both neighbours of the best code give larger ones. The trim is not
-    exactly linear, and a large offset is seen only through one code, so the
-    line alone can land several codes off.
+    measure(code) returns the Widths seen at that code, and step is the trim
+    step that characterisation gives. We start at the threshold, where the
+    offset is within about a step of zero, and move to the neighbour that the
+    estimate points at while the estimate is over half the local step. A move
+    stands only if the new code's own estimate is smaller, because the first
+    decision's offset can differ from the later ones' and so shift the
+    threshold by a code.
     """
+    if not step > 0:
+        raise TrimError(f"trim step {step!r} is not a step")
     estimates = {}
 
     def estimate(code):
@@ -61,12 +94,16 @@ def production_trim(measure, alpha, vlsb, resolution):
             estimates[code] = estimate_offset(measure(code), alpha, vlsb, resolution)
         return estimates[code]
 
-    low, high = estimate(FIRST_PROBE), estimate(SECOND_PROBE)
-    if high == low:
-        raise TrimError("the trim does not move the offset")
-    gain = (high - low) / (SECOND_PROBE - FIRST_PROBE)
-    best = walk_to_smallest(estimate, round(FIRST_PROBE - low / gain))
-    return TrimResult(best, estimates[best], dict(sorted(estimates.items())))
+    threshold = threshold_codes(msb_shorted)
+    rising = 1 if threshold.rising else -1
+    current, local_step = threshold.low, step
+    while abs(estimate(current)) > local_step / 2:
+        neighbour = current + (-rising if estimate(current) > 0 else rising)
+        if not 0 <= neighbour < CODES or abs(estimate(neighbour)) >= abs(estimate(current)):
+            break
+        local_step = abs(estimate(current) - estimate(neighbour))
+        current = neighbour
+    return TrimResult(current, estimates[current], dict(sorted(estimates.items())), threshold)
 
 
 def walk_to_smallest(evaluate, start):
