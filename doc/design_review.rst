@@ -5,7 +5,9 @@ The plan was given to reviewers with only the requirements and the plan, and
 each of them reported faults shown by a worked case. The plan was fixed as
 listed below before design work started. A second reading of the plan and the
 specification added the cases I1 and I2, which we checked against the design
-and the code as it now stands.
+and the code as it now stands. After the first whole-converter cut, its
+verification plan and CPU budget were read again by one reviewer, which gave
+the cases V1 to V8 in the second table.
 
 The last column names the test or run that covers each case. Where that test
 does not exist yet, it says "later" and the case stands on the pending list of
@@ -122,3 +124,78 @@ the sign-off configuration.
        samples. The row still misses at ff_hot on one sample, from codes
        511 and 512 both narrow (note on narrow codes beside the MSB
        transition).
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The CPU budget left out build and tests, priced a conversion at an
+       unmeasured 45 s and gave too little to the faults, so one msb_dnl
+       sample at the measured 77 to 89 s passed its 25-minute cap.
+     - serious
+     - Every CI item priced from a measured run with a quarter of margin, and
+       the conversion priced at its measured cost until a faster deck keeps
+       T511, T512 and T513 within 1/32 LSB.
+     - The CPU budget document, with the command of each run and the whole
+       clean-clone CI run.
+   * - V2
+     - A CI code taken from the CODE9 threshold alone is not the production
+       code. At ss_cold a first decision 50 µV below the later ones picks the
+       neighbour, which after the drift to -20 C reads 0.55 LSB where the CI
+       row would read 0.32.
+     - serious
+     - msb_dnl runs the production trim itself: the threshold, then the DNL
+       estimate and a move to the neighbour while the estimate is over half
+       the local step, each move confirmed by the new code's own estimate.
+     - msb_dnl in the sign-off run, 2 samples at three corners; the
+       production trim's tests with a first decision shifted by 0.35 mV.
+   * - V3
+     - At tt the threshold code fails a recorded sample that the full trim
+       passes (0.66 or 0.72 LSB against 0.42).
+     - serious
+     - As V2.
+     - msb_dnl; comparator_memory; the long reference trim of make msb-dnl.
+   * - V4
+     - The gain target was 1024 codes per volt, where 511 units at α = 2 give
+       1022.
+     - minor
+     - Target 1022 codes per volt.
+     - own row converter_gain on dc_linearity at every corner.
+   * - V5
+     - The kit scales only the area term of cap_cmim, so α moves -0.43% at
+       ff_hot and +0.36% at ss_cold, not within 0.2%.
+     - minor
+     - C_TH trimmed so that tt sits midway between the corners, with 1% on
+       the slope row.
+     - own row converter_gain at every corner.
+   * - V6
+     - msb_dnl divided the code widths by the ideal LSB, which at 1004 codes
+       per volt adds 0.036 LSB to DNL511 + DNL512.
+     - minor
+     - Widths divided by the converter's own code width at the corner, from
+       two conversions at -0.45 V and +0.45 V.
+     - tests/test_searches.py (code width at two gains, a stuck converter).
+   * - V7
+     - dac_weights and msb_dnl see the same capacitor mismatch only if the
+       kit's draws come in the same order.
+     - minor
+     - dac_weights instantiates track_hold and then cs_dac first, and prints
+       one capacitor's drawn value.
+     - dac_weights with two samples, beside the value that msb_dnl prints.
+   * - V8
+     - The comparator benches reset for 140 ns of a 200 ns period, longer
+       than the converter's 125 ns at 4 MHz and 62.5 ns at 8 MHz, so a memory
+       bench on that fixture would read low.
+     - minor
+     - comparator_memory runs at the converter's clocks.
+     - comparator_memory at three corners, 4 and 8 MHz.
+
