@@ -6,7 +6,7 @@ CONFIG := signoff/lift_charge.toml
 COSIM := build/cosim/sar_logic_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all setup cosim cells lint convert test signoff msb-dnl clean
+.PHONY: all setup cosim cells lint convert test signoff msb-dnl layout clean
 
 all: cosim cells
 
@@ -53,6 +53,17 @@ msb-dnl: setup all
 	for corner in $(MSB_CORNERS); do \
 		$(SIGNOFF) sim runs/msb_dnl.toml msb_dnl --corner $$corner --samples 2 --out build/long/msb_dnl_$$corner; \
 	done
+
+# comparator layout, drawn by Magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator.tcl < /dev/null > magic.log 2>&1
+	test -s $@ || (tail -5 build/layout/magic.log; false)
 
 clean:
 	rm -rf build
