@@ -142,13 +142,4 @@ xbank_en3 precharge_n3 trim_b3 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum,
 xbank_en4 precharge_n4 trim_b4 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum, enables the reset of an unused unit
 xbank_en5 precharge_n5 trim_b5 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum, enables the reset of an unused unit
 
-* wire loads
-xwire_dip dip VSS cparasitic c=3f
-xwire_din din VSS cparasitic c=3f
-xwire_lp latch_p VSS cparasitic c=1f
-xwire_ln latch_n VSS cparasitic c=1f
-xwire_inp INP VSS cparasitic c=2f
-xwire_inn INN VSS cparasitic c=2f
-xwire_clock clock VSS cparasitic c=2f
-
 .ends comparator
