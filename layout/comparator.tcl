@@ -64,32 +64,34 @@ foreach {bit size} $bank_caps {
     }
 }
 
-# main row, from the centre outwards: Di+ half to the left, Di- half mirrored
-# to the right; "gap" leaves room for the risers of the row above
-set row_p {clock_bn clock_bp tail latch_np latch_pp reset_ln reset_dp set_n set_p
-    hold_nn1 hold_nn2 hold_np1 hold_np2 outp_n outp_p}
-set row_n {clock_n clock_p {gap 3.06} latch_nn latch_pn reset_lp reset_dn clear_n clear_p
-    hold_pn1 hold_pn2 hold_pp1 hold_pp2 outn_n outn_p}
-foreach bit {0 1 2 3 4 5} {
-    lappend row_p trim_t${bit}n trim_t${bit}p
-    lappend row_n trim_b${bit}n trim_b${bit}p
-}
-lappend row_p {gap 4}
-lappend row_n {gap 4}
+# Main row, from the centre outwards: Di+ half to the left, Di- half
+# mirrored to the right. The banks sit next to the latch to keep Di short.
+# A gap leaves room for the risers of the Di strap (drop) and of the
+# integrating capacitor's ground (tie).
+set row_p {clock_bn clock_bp tail latch_np latch_pp reset_ln reset_dp set_n set_p {gap 4 drop}}
+set row_n {clock_n clock_p {gap 3.06} latch_nn latch_pn reset_lp reset_dn clear_n clear_p {gap 4 drop}}
 foreach bit {0 1 2 3 4 5} {
     lappend row_p bank_sp$bit bank_rp$bit bank_ep$bit
     lappend row_n bank_sn$bit bank_rn$bit bank_en$bit
 }
+lappend row_p {gap 3 tie} hold_nn1 hold_nn2 hold_np1 hold_np2 outp_n outp_p
+lappend row_n {gap 3 tie} hold_pn1 hold_pn2 hold_pp1 hold_pp2 outn_n outn_p
+foreach bit {0 1 2 3 4 5} {
+    lappend row_p trim_t${bit}n trim_t${bit}p
+    lappend row_n trim_b${bit}n trim_b${bit}p
+}
 
-# channel tracks under the main row, top down; nets on one track never overlap
+# Channel tracks under the main row, top down; nets on one track never
+# overlap. The latch nodes run between static trim lines with a free track on
+# either side, because a clock or SR latch line beside one of them kicks it
+# at every decision and shows up as several mV of offset.
 set tracks {
     {tail precharge_p0 precharge_p1 precharge_p2 precharge_p3 precharge_p4 precharge_p5
      precharge_n0 precharge_n1 precharge_n2 precharge_n3 precharge_n4 precharge_n5 hold_nm hold_pm}
-    {CLKC set clear OUTP OUTN bank_p0 bank_p1 bank_p2 bank_p3 bank_p4 bank_p5
-     bank_n0 bank_n1 bank_n2 bank_n3 bank_n4 bank_n5}
+    {CLKC set clear OUTP OUTN}
     {trim_t0 TRIM0} {trim_t1 TRIM1} {trim_t2 TRIM2} {trim_t3 TRIM3} {trim_t4 TRIM4} {trim_t5 TRIM5}
-    trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5
-    clock clock_b latch_n latch_p hold_n hold_p {INP INN} VDDA {dip din} VSS
+    trim_b0 trim_b1 trim_b2 {} latch_n {} {} latch_p {} trim_b3 trim_b4 trim_b5
+    clock clock_b hold_n hold_p {INP INN} VDDA {dip din} VSS
 }
 
 # local tracks between the two rows of the input pair, bottom up: the lower
@@ -145,8 +147,13 @@ proc mos_size {type w l nf} {
 # Every terminal gets a vertical stub down to its net's track: gates and
 # bulk on Metal3, source and drain on Metal5, so that the two never meet.
 set stubs {}
+set bank_x {}
 proc stub {net layer x top channel} {
-    global stubs
+    global stubs bank_x
+    if {[string match bank_* $net]} {
+        dict lappend bank_x $net [list $x $top]
+        return
+    }
     lappend stubs [list $net $layer $x $top $channel]
 }
 
@@ -250,13 +257,13 @@ set half_pair [expr {$half_pair / 2.0}]
 set riser_gap 2.0
 set placed {}
 set drain_x {}
-set drop_x {}
+set gap_x {}
 foreach side {-1 1} row [list $row_p $row_n] {
     set cursor [expr {$half_pair + $riser_gap}]
     foreach entry $row {
         if {[lindex $entry 0] eq "gap"} {
             set cursor [expr {$cursor + [lindex $entry 1]}]
-            dict set drop_x $side [expr {$side * ($cursor - [lindex $entry 1] / 2.0)}]
+            dict set gap_x $side [lindex $entry 2] [expr {$side * ($cursor - [lindex $entry 1] / 2.0)}]
             continue
         }
         lassign [device_info $entry] terminals type size
@@ -307,44 +314,51 @@ foreach side {-1 1} {
     }
 }
 
-# capacitors under the channel, each bank capacitor under its switch drain
-set cap_top [expr {-1.0 - $track_pitch * [llength $tracks] - 1.0}]
-proc cap {name w l xc top} {
+# Capacitors above the row, each bank capacitor over the drains of its
+# switch and reset devices, which reach it on Metal5 with no track.
+set cap_bottom 4.5
+proc cap {name w l xc bottom} {
     set half_width [expr {$w / 2.0 + 0.6}]
     set height [expr {$l + 1.2}]
-    box values [snap [expr {$xc - $half_width}]]um [snap [expr {$top - $height}]]um \
-        [snap [expr {$xc - $half_width}]]um [snap [expr {$top - $height}]]um
+    box values [snap [expr {$xc - $half_width}]]um [snap $bottom]um [snap [expr {$xc - $half_width}]]um [snap $bottom]um
     magic::gencell sg13g2::cap_cmim $name w $w l $l wmin 1.14 lmin 1.14 doports 0
 
     # The generator leaves a MIM under 1.6 um without a Vmim, so we add the
     # smallest top plate contact that fits.
     if {$w < 1.6 || $l < 1.6} {
-        square mimcc $xc [expr {$top - $height / 2.0}] 0.57
+        square mimcc $xc [expr {$bottom + $height / 2.0}] 0.57
     }
     return [list [expr {$xc - $half_width}] [expr {$xc + $half_width}]]
 }
 foreach side {-1 1} s {p n} {
     set span {}
     foreach {bit size} $bank_caps {
-        set x [dict get $drain_x bank_s$s$bit]
-        lappend span {*}[cap bank_c$s$bit [dict get $size w] [dict get $size l] $x $cap_top]
-        set y [lindex [track_of bank_$s$bit main] 2]
-        rect metal5 [expr {$x - 0.1}] [expr {$cap_top - 0.5}] [expr {$x + 0.1}] $y
+        set drains [dict get $bank_x bank_$s$bit]
+        set x [snap [expr {([lindex $drains 0 0] + [lindex $drains 1 0]) / 2.0}]]
+        lappend span {*}[cap bank_c$s$bit [dict get $size w] [dict get $size l] $x $cap_bottom]
+        foreach drain $drains {
+            lassign $drain x top
+            rect metal5 [expr {$x - 0.1}] [expr {$top - 0.29}] [expr {$x + 0.1}] [expr {$cap_bottom + 0.4}]
+        }
+        set ends [lsort -real [list [lindex $drains 0 0] [lindex $drains 1 0]]]
+        rect metal5 [expr {[lindex $ends 0] - 0.1}] $cap_bottom [expr {[lindex $ends 1] + 0.1}] [expr {$cap_bottom + 0.4}]
     }
     lassign [device_info cint_$s] terminals type size
-    set code [expr {$s eq "p" ? "trim_t" : "trim_b"}]
-    set x [snap [expr {([dict get $placed ${code}0n] + [dict get $placed ${code}5p]) / 2.0}]]
-    lappend span {*}[cap cint_$s [dict get $size w] [dict get $size l] $x $cap_top]
-    stub VSS metal5 $x [expr {$cap_top - 0.5}] main
+    set x [dict get $gap_x $side tie]
+    set half_width [expr {[dict get $size w] / 2.0 + 0.6}]
+    lappend span {*}[cap cint_$s [dict get $size w] [dict get $size l] \
+        [snap [expr {$x + $side * ($half_width - 1.0)}]] $cap_bottom]
+    stub VSS metal5 $x [expr {$cap_bottom + 0.5}] main
 
     # Di strap on TopMetal1 over every top plate, down to Metal5 in the gap
-    set mim_top [expr {$cap_top - 0.6}]
+    set mim_bottom [expr {$cap_bottom + 0.6}]
+    set x [dict get $gap_x $side drop]
+    lappend span [expr {$x - 1.0}] [expr {$x + 1.0}]
     set low [tcl::mathfunc::min {*}$span]
     set high [tcl::mathfunc::max {*}$span]
-    rect metal6 $low [expr {$mim_top - 1.82}] $high [expr {$mim_top - 0.18}]
-    set x [dict get $drop_x $side]
-    square via5 $x [expr {$mim_top - 1.0}] 0.31
-    stub di$s metal5 $x [expr {$mim_top - 1.0}] main
+    rect metal6 $low [expr {$mim_bottom + 0.18}] $high [expr {$mim_bottom + 1.82}]
+    square via5 $x [expr {$mim_bottom + 1.0}] 0.31
+    stub di$s metal5 $x [expr {$mim_bottom + 1.0}] main
 }
 
 # stubs and tracks
