@@ -6,7 +6,7 @@ CONFIG := signoff/lift_charge.toml
 COSIM := build/cosim/sar_logic_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all setup cosim cells lint convert test signoff msb-dnl layout clean
+.PHONY: all setup cosim cells lint convert test signoff msb-dnl layout layout-rules clean
 
 all: cosim cells
 
@@ -64,6 +64,11 @@ build/layout/comparator.gds: layout/comparator.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator.tcl < /dev/null > magic.log 2>&1
 	test -s $@ || (tail -5 build/layout/magic.log; false)
+
+# our own measure of the kit rules LU.b and the space beside a wide line
+layout-rules: layout
+	$(PYTHON) layout/check_latchup.py build/layout/comparator.gds; latchup=$$?; \
+	$(PYTHON) layout/check_wide_spacing.py build/layout/comparator.gds && test $$latchup -eq 0
 
 clean:
 	rm -rf build
