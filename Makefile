@@ -6,7 +6,7 @@ CONFIG := signoff/lift_charge.toml
 COSIM := build/cosim/sar_logic_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all setup cosim cells lint convert test signoff msb-dnl layout layout-rules clean
+.PHONY: all setup cosim cells lint convert test signoff msb-dnl layout layout-rules layout-png clean
 
 all: cosim cells
 
@@ -69,6 +69,10 @@ build/layout/comparator.gds: layout/comparator.tcl
 layout-rules: layout
 	$(PYTHON) layout/check_latchup.py build/layout/comparator.gds; latchup=$$?; \
 	$(PYTHON) layout/check_wide_spacing.py build/layout/comparator.gds && test $$latchup -eq 0
+
+# picture of the comparator layout for the docs
+layout-png: layout
+	klayout -zz -r layout/render_png.py -rd gds=build/layout/comparator.gds -rd png=doc/comparator_layout.png
 
 clean:
 	rm -rf build
