@@ -91,16 +91,17 @@ set tracks {
     {CLKC set clear OUTP OUTN}
     {trim_t0 TRIM0} {trim_t1 TRIM1} {trim_t2 TRIM2} {trim_t3 TRIM3} {trim_t4 TRIM4} {trim_t5 TRIM5}
     trim_b0 trim_b1 trim_b2 {} latch_n {} {} latch_p {} trim_b3 trim_b4 trim_b5
-    clock clock_b hold_n hold_p {INP INN} VDDA {dip din} VSS
+    clock clock_b hold_n hold_p {INP INN} VDDA {} {dip din} {} VSS
 }
 
 # local tracks between the two rows of the input pair, bottom up: the lower
 # row reaches up to its own tracks and the shared ones, the upper row down
-set pair_tracks {{low dip} {low din} {low INP} {low INN} {both tail} {both VSS}
-    {high dip} {high din} {high INP} {high INN}}
+set pair_tracks {{low dip} {} {low din} {low INP} {low INN} {both tail} {both VSS}
+    {high dip} {} {high din} {high INP} {high INN}}
 
 # Input pair, common centroid: A is input_p and B is input_n, each split in
-# four pieces of two fingers, with a dummy at each row end.
+# four pieces of two fingers, with a dummy at each row end. The drain of a
+# piece is its inner strip, away from the guard ring, to keep Di light.
 set pair_rows {{dummy A B B A dummy} {dummy B A A B dummy}}
 
 set ports {INP INN CLKC OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDDA VSS}
@@ -180,7 +181,7 @@ proc track_of {net channel} {
     error "net $net has no track"
 }
 
-proc mos {name type w l nf xc yc flip terminals {toward -1} {channel main}} {
+proc mos {name type w l nf xc yc flip terminals {toward -1} {channel main} {inner_drain 0}} {
     lassign $terminals drain gate source bulk
     lassign [mos_geometry $w $l $nf] pitch gate_y ring_x ring_y
     set s $toward
@@ -209,7 +210,7 @@ proc mos {name type w l nf xc yc flip terminals {toward -1} {channel main}} {
         foreach layer {metal3 metal4} {
             rect $layer [expr {$x - 0.1}] [expr {$y + $s * 0.145}] [expr {$x + 0.1}] [expr {$y - $s * 0.62}]
         }
-        stub [expr {$i % 2 ? $source : $drain}] metal5 $x [expr {$y - $s * 0.145}] $channel
+        stub [expr {$i % 2 != $inner_drain ? $source : $drain}] metal5 $x [expr {$y - $s * 0.145}] $channel
         if {$i == 0} { uplevel #0 [list dict set drain_x $name $x] }
     }
 
@@ -296,7 +297,7 @@ foreach kinds $pair_rows y0 [list 0 $row2_y] toward {1 -1} channel {low high} {
         lassign [mos_size nmos 10 0.4 $nf] half_width half_height
         set xc [expr {$cursor + $half_width}]
         mos $name nmos 10 0.4 $nf $xc [expr {$y0 + $half_height}] [expr {$xc < 0 ? 1 : -1}] $terminals \
-            $toward $channel
+            $toward $channel 1
         set cursor [expr {$cursor + 2 * $half_width + $device_gap}]
     }
 }
