@@ -1,0 +1,143 @@
+Comparator layout
+=================
+
+The comparator and its two trim banks are drawn by one Magic script from the
+kit's device generators (sg13_lv_nmos, sg13_lv_pmos and cap_cmim, each device
+in its own guard ring). ``make layout`` runs it and writes
+build/layout/comparator.gds, which every bench then simulates in extracted
+form. Nothing drawn is committed.
+
+.. image:: comparator_layout.png
+
+Floorplan
+---------
+
+The devices stand in one row, mirrored about the centre line. Everything on
+Di+ is on the left and its Di- twin sits at the same distance on the right,
+flipped, so the two halves see the same wiring. From the centre outwards each
+half holds the clock buffers (the tail on the left, a gap of its width on the
+right), the latch and its reset devices, the set or clear inverter, the trim
+bank, the NOR of the SR latch, the output buffer and the trim code buffers.
+
+The input pair is the block in the middle. Each side (w=80u, l=0.4u, ng=8)
+is split in four pieces of two 10 um fingers, placed ABBA in the lower row
+and BAAB in the upper row with a dummy at each row end, so both sides share
+one centroid. The drain of a piece is its inner strip and the tail its outer
+strips.
+
+Each bank capacitor sits above its switch and reset devices, and a Metal5
+bar joins their drains to the bottom plate. C_int sits beyond the bank. A
+TopMetal1 strap joins the top plates of one side and drops to Metal5 in a gap
+between the set or clear inverter and the bank. The smallest MIM (1.17 by 1.285 um) gets one
+Vmim from the script, because the generator leaves it without one.
+
+Routing
+-------
+
+Every terminal gets a straight vertical stub down to its net's track: gates
+and bulk on Metal3, sources and drains on Metal5, so that the two kinds never
+meet. Tracks are Metal4 and run across a channel under the row, one net to a
+track segment, in the order listed in the script. The input pair has its own
+channel between its rows, and risers beside the pair carry Di, the inputs,
+the tail and ground down to the main channel. The script stops with an
+error if two nets on one track overlap.
+
+The latch nodes run between static trim code lines with a free track on
+either side, and Di has a free track on either side. A clock or SR latch line
+next to a latch node offsets the comparator by several mV (see the failure
+note on routing beside the latch nodes).
+
+Ports are labelled on their Metal4 track in the top cell, and dip, din and
+tail are labelled as well so that benches can probe them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Track
+   * - INP, INN
+     - one track, INP on the left half and INN on the right
+   * - CLKC
+     - left of the pair, next to the clock buffers
+   * - OUTP, OUTN
+     - at the output buffers of each half
+   * - TRIM0 to TRIM5
+     - one track each, at the trim code buffers on the right
+   * - VDDA, VSS
+     - full width, VSS lowest in the channel
+
+Generator hazards
+-----------------
+
+A device narrower than 0.58 um with l under 0.42 um is drawn with
+``gate_to_polycont 0.37``, because at the generator's own spacing its gate
+via lands within 0.22 um of the source and drain vias (V1.b). Source and
+drain strips under 1 um are grown outwards to the minimum Metal1 and Metal2
+area, and the unused gate contact is grown on Metal2 for the same reason.
+
+The sizes in the table at the top of the script must follow the schematic.
+A capacitor or device of the wrong size fails LVS, which compares sizes
+within 1%.
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Command
+     - Result
+   * - DRC, LVS, extraction, noise at three corners, planted fault
+     - ``signoff run signoff/comparator.toml``
+     - SIGNOFF PASS, 105 devices and 13 ports match, 960.8 fF of wiring,
+       14752 um² (layout of commit cc253cf)
+   * - LU.b and the space beside a wide line, our own measure
+     - ``make layout-rules``
+     - 0 and 0 violations
+   * - quick LVS while drawing
+     - ``signoff extract signoff/comparator.toml comparator``
+     - writes build/extracted/comparator.spice
+
+The planted layout fault (the smallest capacitor's Vmim left out) floats C0
+of both banks, and LVS catches it.
+
+Results on the extracted netlist
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Extracted
+     - Schematic
+     - Bench and corner
+   * - input-referred noise
+     - 0.053 mV rms
+     - 0.060 mV rms
+     - comparator_noise, tt
+   * - decision at 0.1 mV overdrive
+     - 11.77 ns
+     - 8.32 ns
+     - comparator_trip, tt
+   * - trip point at codes 0 and 63
+     - -15.87 and +15.34 mV
+     - -19.69 and +19.69 mV
+     - comparator_trip, tt
+   * - step from code 31 to 32
+     - 1.24 mV
+     - 0.63 mV
+     - comparator_trip, tt
+   * - charge per decision
+     - 1.30 pC
+     - 0.86 pC
+     - comparator_trip, tt
+
+The extracted figures come from ``signoff sim signoff/lift_charge.toml BENCH
+--corner tt``, and the schematic ones from the same command with
+``--schematic`` (comparator_trip) after the estimated wire loads were
+removed from the schematic. The noise of the schematic is the figure of the
+converter's results table. The trim range and the carry step are worse
+because Di carries 52 fF of wiring against the 3 fF that the schematic
+assumed (see the failure note on the trim range of the extracted
+comparator). The trim banks have not been sized again for it.

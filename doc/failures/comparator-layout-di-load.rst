@@ -1,0 +1,77 @@
+Trim range and decision time of the extracted comparator
+========================================================
+
+The schematic carried 3 fF of estimated wiring on each integrating node.
+The first layout put 94 fF there, and the trim range, which scales with
+1/C on Di, shrank. The table gives comparator_trip at tt for each step,
+on the schematic (estimated wire loads removed) and on the extracted
+netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Di+ wiring
+     - Code 0
+     - Code 63
+     - Step 31 to 32
+     - Decision
+     - Charge
+   * - schematic
+     - none
+     - -19.69 mV
+     - +19.69 mV
+     - 0.63 mV
+     - 8.32 ns
+     - 0.86 pC
+   * - first layout, latch tracks fixed
+     - 94 fF
+     - -11.39 mV
+     - +11.94 mV
+     - 2.19 mV
+     - 12.58 ns
+     - 1.37 pC
+   * - bank capacitors over their switches
+     - 74 fF
+     - -13.78 mV
+     - +14.12 mV
+     - 1.12 mV
+     - 12.64 ns
+     - 1.36 pC
+   * - free tracks beside the latch nodes
+     - 75 fF
+     - -14.35 mV
+     - +13.88 mV
+     - 1.14 mV
+     - 12.40 ns
+     - 1.35 pC
+   * - pair drains inside, free tracks beside Di
+     - 52 fF
+     - -15.87 mV
+     - +15.34 mV
+     - 1.24 mV
+     - 11.77 ns
+     - 1.30 pC
+
+The large carry step came from the bank nodes. A bank capacitor that is
+switched off still adds its series value with the wiring on its bottom
+plate, and for the small units that is a large part of the unit, so the low
+bits lost more weight than C5. In the first layout each bank node ran down
+through the channel to a capacitor below it. The capacitors now sit over
+their switch and reset devices, joined to the drains by Metal5 with no
+track, which leaves 2.0 fF of wiring on bank 0 and 3.5 fF on bank 5, most
+of it the bottom plate to substrate.
+
+The Di load was cut by putting the drain of each input pair piece on its
+inner strip (the outer strips carry the tail, next to the guard ring), by
+moving the banks next to the latch so that the Di track is short, and by
+free tracks beside Di in both channels. Di+ now carries 20 fF to the tail
+(the fingers of the pair), 15 fF to ground and 6 fF to VDDA.
+
+This is still open. At tt the range is about 15.3 mV against the 19.7 mV of
+the schematic, and the schematic's smallest range over the corners was
+16.4 mV at ss_cold (comparator_trim, 8 samples), so the extracted comparator
+is likely to miss the 15 mV row there. The C4 and C5 trim that matched the
+carries on the schematic no longer holds either. Either the banks are sized
+again against the extracted Di load, or the pair is drawn without a guard
+ring between its pieces to take off more of it.
