@@ -132,12 +132,20 @@ Results on the extracted netlist
      - 1.30 pC
      - 0.86 pC
      - comparator_trip, tt
+   * - decision at 0.1 mV overdrive
+     - 16.81 ns
+     - 12.2 ns
+     - comparator_trip, ss_cold
+   * - trip point at codes 0 and 63
+     - -13.57 and +13.20 mV
+     - not run
+     - comparator_trip, ss_cold
 
 The extracted figures come from ``signoff sim signoff/lift_charge.toml BENCH
 --corner tt``, and the schematic ones from the same command with
 ``--schematic`` (comparator_trip) after the estimated wire loads were
-removed from the schematic. The noise of the schematic is the figure of the
-converter's results table. The trim range and the carry step are worse
+removed from the schematic. The noise of the schematic and its decision at ss_cold
+are the figures of the converter's results table. The trim range and the carry step are worse
 because Di carries 52 fF of wiring against the 3 fF that the schematic
 assumed (see the failure note on the trim range of the extracted
 comparator). The trim banks have not been sized again for it.
