@@ -101,7 +101,8 @@ set pair_tracks {{low dip} {} {low din} {low INP} {low INN} {both tail} {both VS
 
 # Input pair, common centroid: A is input_p and B is input_n, each split in
 # four pieces of two fingers, with a dummy at each row end. The drain of a
-# piece is its inner strip, away from the guard ring, to keep Di light.
+# piece is its inner strip, away from the guard ring, and its strips go up to
+# Metal2 only at the channel end, to keep Di light.
 set pair_rows {{dummy A B B A dummy} {dummy B A A B dummy}}
 
 set ports {INP INN CLKC OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDDA VSS}
@@ -189,6 +190,7 @@ proc mos {name type w l nf xc yc flip terminals {toward -1} {channel main} {inne
         [snap [expr {$xc - $ring_x}]]um [snap [expr {$yc - $ring_y}]]um
     set narrow [narrow $w $l $nf]
     set options [expr {$narrow ? {gate_to_polycont 0.37} : {}}]
+    if {$inner_drain} { lappend options viasrc 0 viadrn 0 }
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 1 full_metal 1 doports 0 {*}$options
     if {$flip < 0} {
         select cell $name
@@ -196,15 +198,20 @@ proc mos {name type w l nf xc yc flip terminals {toward -1} {channel main} {inne
         select clear
     }
 
-    # source and drain: a via stack on each strip, the strips under 1 um
-    # grown outwards to the minimum Metal1 and Metal2 area
-    set y $yc
+    # source and drain: a via stack on each strip, at the channel end of a
+    # long strip to keep the Metal5 stubs short; the strips under 1 um grown
+    # outwards to the minimum Metal1 and Metal2 area
+    set y [expr {$w > 1.5 ? $yc + $s * ($w / 2.0 - 0.4) : $yc}]
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$xc + $flip * ($i - $nf / 2.0) * $pitch}]
         if {$w < 1.0 && $nf == 1} {
             set out [expr {$x < $xc ? -1 : 1}]
             rect metal1 [expr {$x - $out * 0.13}] [expr {$y - 0.15}] [expr {$x + $out * 0.22}] [expr {$y + 0.15}]
             rect metal2 [expr {$x - $out * 0.1}] [expr {$y - 0.145}] [expr {$x + $out * 0.45}] [expr {$y + 0.145}]
+        }
+        if {$inner_drain} {
+            square via1 $x $y 0.1
+            rect metal2 [expr {$x - 0.1}] [expr {$y + $s * 0.145}] [expr {$x + 0.1}] [expr {$y - $s * 0.62}]
         }
         foreach layer {via2 via3 via4} { square $layer $x $y 0.1 }
         foreach layer {metal3 metal4} {
