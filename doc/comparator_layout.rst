@@ -23,7 +23,7 @@ The input pair is the block in the middle. Each side (w=80u, l=0.4u, ng=8)
 is split in four pieces of two 10 um fingers, placed ABBA in the lower row
 and BAAB in the upper row with a dummy at each row end, so both sides share
 one centroid. The drain of a piece is its inner strip and the tail its outer
-strips.
+strips, and the strips reach Metal2 only at the end next to the channel.
 
 Each bank capacitor sits above its switch and reset devices, and a Metal5
 bar joins their drains to the bottom plate. C_int sits beyond the bank. A
@@ -90,8 +90,9 @@ Checks
      - Result
    * - DRC, LVS, extraction, noise at three corners, planted fault
      - ``signoff run signoff/comparator.toml``
-     - SIGNOFF PASS, 105 devices and 13 ports match, 960.8 fF of wiring,
-       14752 um² (layout of commit cc253cf)
+     - SIGNOFF PASS, 105 devices and 13 ports match, 936.8 fF of wiring,
+       14752 um², noise 0.053, 0.040 and 0.071 mV rms at tt, ss_cold and
+       ff_hot
    * - LU.b and the space beside a wide line, our own measure
      - ``make layout-rules``
      - 0 and 0 violations
@@ -117,15 +118,15 @@ Results on the extracted netlist
      - 0.060 mV rms
      - comparator_noise, tt
    * - decision at 0.1 mV overdrive
-     - 11.77 ns
+     - 11.73 ns
      - 8.32 ns
      - comparator_trip, tt
    * - trip point at codes 0 and 63
-     - -15.87 and +15.34 mV
+     - -16.02 and +15.47 mV
      - -19.69 and +19.69 mV
      - comparator_trip, tt
    * - step from code 31 to 32
-     - 1.24 mV
+     - 1.25 mV
      - 0.63 mV
      - comparator_trip, tt
    * - charge per decision
@@ -133,11 +134,11 @@ Results on the extracted netlist
      - 0.86 pC
      - comparator_trip, tt
    * - decision at 0.1 mV overdrive
-     - 16.81 ns
+     - 16.76 ns
      - 12.2 ns
      - comparator_trip, ss_cold
    * - trip point at codes 0 and 63
-     - -13.57 and +13.20 mV
+     - -13.70 and +13.32 mV
      - not run
      - comparator_trip, ss_cold
 
@@ -146,6 +147,6 @@ The extracted figures come from ``signoff sim signoff/lift_charge.toml BENCH
 ``--schematic`` (comparator_trip) after the estimated wire loads were
 removed from the schematic. The noise of the schematic and its decision at ss_cold
 are the figures of the converter's results table. The trim range and the carry step are worse
-because Di carries 52 fF of wiring against the 3 fF that the schematic
-assumed (see the failure note on the trim range of the extracted
+because Di, the clock and the tail carry far more wiring than the
+schematic assumed (43 fF on Di against 3 fF) (see the failure note on the trim range of the extracted
 comparator). The trim banks have not been sized again for it.

@@ -52,6 +52,13 @@ netlist.
      - 1.24 mV
      - 11.77 ns
      - 1.30 pC
+   * - pair strips on Metal2 only at the channel end
+     - 43 fF
+     - -16.02 mV
+     - +15.47 mV
+     - 1.25 mV
+     - 11.73 ns
+     - 1.30 pC
 
 The large carry step came from the bank nodes. A bank capacitor that is
 switched off still adds its series value with the wiring on its bottom
@@ -64,15 +71,20 @@ of it the bottom plate to substrate.
 
 The Di load was cut by putting the drain of each input pair piece on its
 inner strip (the outer strips carry the tail, next to the guard ring), by
-moving the banks next to the latch so that the Di track is short, and by
-free tracks beside Di in both channels. Di+ now carries 20 fF to the tail
-(the fingers of the pair), 15 fF to ground and 6 fF to VDDA.
+taking the pair's strips up to Metal2 only at the channel end, by moving the
+banks next to the latch so that the Di track is short, and by free tracks
+beside Di in both channels. Di+ now carries 15 fF to ground, 11 fF to the
+tail and 6 fF to VDDA.
 
-This is still open. At tt the range is about 15.3 mV against the 19.7 mV of
+This is still open. At tt the range is about 15.7 mV against the 19.7 mV of
 the schematic. At ss_cold the same bench on the extracted netlist gives
--13.57 mV at code 0 and +13.20 mV at code 63, with a decision of 16.81 ns,
+-13.70 mV at code 0 and +13.32 mV at code 63, with a decision of 16.76 ns,
 where the schematic's smallest range was 16.4 mV (comparator_trim, 8
-samples), so the extracted comparator misses the 15 mV row there. The C4 and
-C5 trim that matched the carries on the schematic no longer holds either.
-Either the banks are sized again against the extracted Di load, or the pair
-is drawn without a guard ring between its pieces to take off more of it.
+samples), so the extracted comparator misses the 15 mV row there. The last
+cut of Di, from 52 to 43 fF, moved the range by only 0.1 mV, so the Di load
+is not the whole cause. The clock (94 fF of wiring) and the tail (60 fF) are
+far heavier than in the schematic as well, and the bank nodes carry the
+junctions of the generator's dogbone contacts (0.10 um² of drain on a
+0.15 um switch). The C4 and C5 trim that matched the carries on the
+schematic no longer holds either. The banks are to be sized again against
+the extracted netlist.
