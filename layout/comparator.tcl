@@ -1,6 +1,6 @@
 # Comparator layout from the kit's device generators (run by make layout)
 
-# device sizes, as in the comparator schematic
+# device sizes, as in the comparator schematic, with the banks below
 # name {drain gate source bulk} type {size}; a capacitor is {top bottom}
 set devices {
     clock_bn  {clock_b CLKC VSS VSS}          nmos {w 0.5 l 0.13}
@@ -257,9 +257,14 @@ load comparator
 box values 0 0 0 0
 
 # main row, bottom edge on y = 0
+lassign [device_info input_p] terminals type size
+set pair_l [dict get $size l]
+set pair_w [expr {[dict get $size w] / double([dict get $size ng])}]
+set pair_nf [expr {[dict get $size ng] / 4}]
 set half_pair 0
 foreach kind [lindex $pair_rows 0] {
-    set half_pair [expr {$half_pair + ($kind eq "dummy" ? 2.16 : 2.94) + $device_gap}]
+    set nf [expr {$kind eq "dummy" ? 1 : $pair_nf}]
+    set half_pair [expr {$half_pair + 2 * [lindex [mos_size nmos $pair_w $pair_l $nf] 0] + $device_gap}]
 }
 set half_pair [expr {$half_pair / 2.0}]
 set riser_gap 2.0
@@ -287,7 +292,7 @@ foreach side {-1 1} row [list $row_p $row_n] {
 }
 
 # input pair: two rows with the local channel between them
-set row_height [expr {2 * [lindex [mos_size nmos 10 0.4 2] 1]}]
+set row_height [expr {2 * [lindex [mos_size nmos $pair_w $pair_l $pair_nf] 1]}]
 set local_y [expr {$row_height + 0.9}]
 set row2_y [expr {$local_y + $track_pitch * ([llength $pair_tracks] - 1) + 1.0}]
 set count {A 0 B 0 dummy 0}
@@ -295,15 +300,15 @@ foreach kinds $pair_rows y0 [list 0 $row2_y] toward {1 -1} channel {low high} {
     set cursor [expr {-$half_pair + $device_gap / 2.0}]
     foreach kind $kinds {
         dict incr count $kind
-        set nf [expr {$kind eq "dummy" ? 1 : 2}]
+        set nf [expr {$kind eq "dummy" ? 1 : $pair_nf}]
         switch $kind {
             A { set name input_p_[dict get $count A]; set terminals {dip INP tail VSS} }
             B { set name input_n_[dict get $count B]; set terminals {din INN tail VSS} }
             default { set name dummy_[dict get $count dummy]; set terminals {VSS VSS VSS VSS} }
         }
-        lassign [mos_size nmos 10 0.4 $nf] half_width half_height
+        lassign [mos_size nmos $pair_w $pair_l $nf] half_width half_height
         set xc [expr {$cursor + $half_width}]
-        mos $name nmos 10 0.4 $nf $xc [expr {$y0 + $half_height}] [expr {$xc < 0 ? 1 : -1}] $terminals \
+        mos $name nmos $pair_w $pair_l $nf $xc [expr {$y0 + $half_height}] [expr {$xc < 0 ? 1 : -1}] $terminals \
             $toward $channel 1
         set cursor [expr {$cursor + 2 * $half_width + $device_gap}]
     }
