@@ -6,9 +6,9 @@ CONFIG := signoff/lift_charge.toml
 COSIM := build/cosim/sar_logic_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all setup cosim cells lint convert test signoff msb-dnl crossings clean
+.PHONY: all setup cosim cells lint convert test signoff msb-dnl crossings layout layout-rules layout-png clean
 
-all: cosim cells
+all: cosim cells layout
 
 # Python packages of the measurements and tests
 setup: build/setup.stamp
@@ -40,7 +40,7 @@ lint:
 convert: setup all
 	$(SIGNOFF) sim $(CONFIG) dc_linearity --corner tt
 
-test: setup all lint
+test: setup all lint layout-rules
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup all
@@ -73,6 +73,26 @@ crossings: setup all
 	grep -h "^row " build/crossings/*.log >> build/crossings/summary.txt || true
 	cat build/crossings/summary.txt
 	! grep -q FAILED build/crossings/summary.txt
+
+# comparator layout, drawn by Magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator.tcl < /dev/null > magic.log 2>&1
+	test -s $@ || (tail -5 build/layout/magic.log; false)
+
+# our own measure of the kit rules LU.b and the space beside a wide line
+layout-rules: layout
+	$(PYTHON) layout/check_latchup.py build/layout/comparator.gds; latchup=$$?; \
+	$(PYTHON) layout/check_wide_spacing.py build/layout/comparator.gds && test $$latchup -eq 0
+
+# picture of the comparator layout for the docs
+layout-png: layout
+	klayout -zz -r layout/render_png.py -rd gds=build/layout/comparator.gds -rd png=doc/comparator_layout.png
 
 clean:
 	rm -rf build
