@@ -40,12 +40,12 @@ set devices {
 
 # trim code buffers and the two banks, one entry a bit
 set bank_caps {
-    0 {w 1.14 l 1.235}
-    1 {w 1.53 l 1.7}
-    2 {w 2.145 l 2.345}
-    3 {w 3.03 l 3.27}
-    4 {w 3.945 l 5.04}
-    5 {w 6.015 l 6.61}
+    0 {w 1.335 l 1.445}
+    1 {w 1.815 l 2.015}
+    2 {w 2.485 l 2.72}
+    3 {w 3.495 l 3.77}
+    4 {w 4.47 l 5.71}
+    5 {w 6.78 l 7.45}
 }
 set bank_switch_width {0 0.15 1 0.15 2 0.15 3 0.15 4 0.3 5 0.6}
 foreach {bit size} $bank_caps {
