@@ -12,7 +12,7 @@ W_MIN = 0.15
 # the small-bit sizes, which were set on C0 for gate ramps as even as C8's.
 # A series device narrower than the minimum is made up by a longer channel.
 SHARE_N = 15.36      # sharing nmos, and the pmos beside it
-PRE_W = 1.02         # precharge switches
+PRE_W = 1.02         # bottom plate precharge nmos
 NAND_N = 0.30        # pmos gate: series pull-down sets the closing ramp
 NAND_P = 1.50
 NOR_P = 0.75         # nmos gate: series pull-up sets the closing ramp
@@ -80,9 +80,18 @@ def bit(k):
             f"xwb{k} {bot} VSS cparasitic c={0.08 * 2 ** k:.2f}f $ bottom plate wiring, 0.08 fF a unit",
             ""]
 
+    # The top switch opens last, onto a plate pair that already floats, and
+    # the part of its channel and gate charge that stays on the plates sets
+    # the bit's extra weight. That part scales with C only if the switch and
+    # the plate's own junction do, so the pmos is W_MIN per unit from C0 up.
+    # It is one finger: a folded pmos shares its drain diffusion, which leaves
+    # the large bits less junction per unit and moved the MSB by 0.3 LSB.
+    # The nmos stays narrow, because it leaks out of N or P for the rest of
+    # the conversion (1 nA/um at ff_hot), and the pmos is held off by VDDA.
     out += ["* precharge"]
-    out += [pmos(f"pt{k}", top, "pre_p", "VREF", um(PRE_W * scale), "scaled with C"),
-            nmos(f"pb{k}", bot, "pre_n", "VSS", um(PRE_W * scale), "scaled with C"),
+    top_w = W_MIN * 2 ** k
+    out += [pmos(f"pt{k}", top, "pre_p", "VREF", um(top_w), "W_MIN per unit, one finger"),
+            nmos(f"pb{k}", bot, "pre_n", "VSS", um(PRE_W * scale), "scaled with C above the minimum"),
             ""]
 
     out += ["* sharing"]
@@ -137,7 +146,7 @@ def cell():
              "* pre_p follows pre_n, so that the bottom plate switch closes first and opens first."]
     lines += inverter("pr1", "pre_x", "PRE", "0.30u", "0.60u", "drives one inverter")
     lines += inverter("pr2", "pre_n", "pre_x", "0.30u", "0.60u", "nine small nmos gates")
-    lines += inverter("pr3", "pre_p", "pre_n", "0.30u", "0.60u", "nine small pmos gates")
+    lines += inverter("pr3", "pre_p", "pre_n", "0.30u", "0.60u", "77 um of top switch gate")
     lines += ["xwpren pre_n VSS cparasitic c=10f $ runs past all nine capacitors",
               "xwprep pre_p VSS cparasitic c=10f $ runs past all nine capacitors",
               ""]
