@@ -80,14 +80,14 @@ def bit(k):
             f"xwb{k} {bot} VSS cparasitic c={0.08 * 2 ** k:.2f}f $ bottom plate wiring, 0.08 fF a unit",
             ""]
 
-    # The top switch opens last, onto a plate pair that already floats, and
-    # the part of its channel and gate charge that stays on the plates sets
-    # the bit's extra weight. That part scales with C only if the switch and
-    # the plate's own junction do, so the pmos is W_MIN per unit from C0 up.
-    # It is one finger: a folded pmos shares its drain diffusion, which leaves
-    # the large bits less junction per unit and moved the MSB by 0.3 LSB.
-    # The nmos stays narrow, because it leaks out of N or P for the rest of
-    # the conversion (1 nA/um at ff_hot), and the pmos is held off by VDDA.
+    # The precharge switches leave part of their channel and gate charge on
+    # the plates when they open, and it is shared with the capacitor's own.
+    # The top pmos is W_MIN per unit from C0 up, so that its part scales with
+    # C. It is one finger, because a folded pmos shares its drain diffusion,
+    # which gives the large bits less junction per unit and moved the MSB by
+    # 0.3 LSB. The bottom nmos stays narrow, since it leaks out of N or P for
+    # the rest of the conversion (1 nA/um at ff_hot), while VDDA above VREF
+    # holds the pmos off.
     out += ["* precharge"]
     top_w = W_MIN * 2 ** k
     out += [pmos(f"pt{k}", top, "pre_p", "VREF", um(top_w), "W_MIN per unit, one finger"),
