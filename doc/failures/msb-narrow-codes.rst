@@ -152,8 +152,20 @@ With the fix, the same command printed:
    * - tt, samples 1 and 2
      - -0.026, -0.157 LSB
      - -0.265, -0.395 LSB
+   * - ss_cold, samples 1 and 2
+     - -0.038, -0.136 LSB
+     - not run
+   * - ff_hot, samples 1 and 2
+     - -0.010, -0.239 LSB
+     - -0.261, -0.506 LSB
 
-What is left on sample 2 is capacitor mismatch (sigma about 0.09 LSB). The
+The figures before the fix at ff_hot come from the sample decks that
+``signoff sim`` wrote, run by ngspice with the first-cut DAC. Twice them,
+-0.52 and -1.01 LSB, again match the sums of DNL511 and DNL512 that msb_dnl
+found at ff_hot. The drawn capacitors alone (the sums of their values in the
+tt sample decks) give -0.050 and -0.179 LSB on samples 1 and 2, so what is
+left on the samples is capacitor mismatch, with a few hundredths of an LSB
+more at ff_hot. Sample 2 is a 2-sigma sample of that mismatch. The
 own row dac_msb_weight holds the error within 0.1 LSB at every corner
 without mismatch, and the stretch row dac_msb_weight_samples prints it on the
 two msb_dnl samples.
