@@ -178,6 +178,12 @@ sharing error after 125 ns of 0.0031, 0.0005 and 0.077 LSB. The ff_hot deck
 that ``signoff sim`` wrote, run with the first-cut DAC, gave 0.079 LSB of
 sharing error, so that figure is not from the fix.
 
+The wider top switch leaves more charge on the floating plate pairs, and
+C8's plates now stand about 0.11 to 0.15 V above VREF and 0 V just before
+sharing (1.110 V on its top plate at ss_cold, 30 mV above VDDA, from the
+ss_cold deck run by ngspice with the fix). That puts the top pmos at the
+edge of conduction at ss_cold, and the ss_cold figures above include it.
+
 The residues after the sequences of codes 0 and 1023 grew by 0.5% at tt (a
 copy of the dac_weights deck with those sequences), so the DAC's total charge
 against C_TH grew by about as much, and the converter's codes per volt will
