@@ -85,5 +85,19 @@ class Converter:
         self.conversions += MSB_STOP / FULL_STOP
         return level > self.supply / 2
 
+    def drawn_capacitors(self):
+        """One unit of C8 and C0 as the kit drew them for this sample, in fF.
+
+        dac_weights prints the same two, so the two benches can be shown to
+        see the same mismatch draws. It needs a transient run before it.
+        """
+        found = self.session.values(
+            "let c8_unit0_ff = @c.xdut.xdac.xc8_0.c1[capacitance] * 1e15\n"
+            "let c0_ff = @c.xdut.xdac.xc0_0.c1[capacitance] * 1e15\n"
+            "print c8_unit0_ff c0_ff")
+        if "c8_unit0_ff" not in found or "c0_ff" not in found:
+            raise SimulationError("no drawn capacitor values")
+        return found["c8_unit0_ff"], found["c0_ff"]
+
     def close(self):
         self.session.close()

@@ -150,13 +150,16 @@ def main(full=False):
             result.estimates.update({code: estimate(code) for code, _ in mid_scale.found if code not in result.estimates})
         widths = mid_scale.widths(kept, temperature)
         width = code_width(converter, kept, temperature)
+        c8_unit, c0 = converter.drawn_capacitors()
     finally:
         converter.close()
 
     dnl_below, dnl_above = widths.below / width - 1, widths.above / width - 1
     if not (math.isfinite(dnl_below) and math.isfinite(dnl_above)):
         raise MeasurementError("the DNL of codes 511 and 512 is not a number")
-    print(f"threshold_codes = {result.threshold.low} {result.threshold.high}")
+    print(f"c8_unit0_ff = {c8_unit:.5f}")
+    print(f"c0_ff = {c0:.5f}")
+    print(f"threshold_code = {result.threshold.low}")
     for code, offset in sorted(result.estimates.items()):
         print(f"estimate_code{code}_mv = {1e3 * offset:.4f}")
     print(f"trim_code = {result.code}")
