@@ -98,8 +98,8 @@ xbank_cp0 dip bank_p0 cap_cmim w=1.335u l=1.445u $ one step
 xbank_cp1 dip bank_p1 cap_cmim w=1.815u l=2.015u $ 2 steps
 xbank_cp2 dip bank_p2 cap_cmim w=2.485u l=2.72u $ 4 steps
 xbank_cp3 dip bank_p3 cap_cmim w=3.485u l=3.76u $ 8 steps
-xbank_cp4 dip bank_p4 cap_cmim w=4.47u l=5.71u $ 16 steps
-xbank_cp5 dip bank_p5 cap_cmim w=6.76u l=7.425u $ 32 steps
+xbank_cp4 dip bank_p4 cap_cmim w=4.46u l=5.695u $ 16 steps
+xbank_cp5 dip bank_p5 cap_cmim w=6.75u l=7.415u $ 32 steps
 xbank_sp0 bank_p0 trim_t0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, its junction is part of the unit
 xbank_sp1 bank_p1 trim_t1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, its junction is part of the unit
 xbank_sp2 bank_p2 trim_t2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, its junction is part of the unit
@@ -124,8 +124,8 @@ xbank_cn0 din bank_n0 cap_cmim w=1.335u l=1.445u $ one step
 xbank_cn1 din bank_n1 cap_cmim w=1.815u l=2.015u $ 2 steps
 xbank_cn2 din bank_n2 cap_cmim w=2.485u l=2.72u $ 4 steps
 xbank_cn3 din bank_n3 cap_cmim w=3.485u l=3.76u $ 8 steps
-xbank_cn4 din bank_n4 cap_cmim w=4.47u l=5.71u $ 16 steps
-xbank_cn5 din bank_n5 cap_cmim w=6.76u l=7.425u $ 32 steps
+xbank_cn4 din bank_n4 cap_cmim w=4.46u l=5.695u $ 16 steps
+xbank_cn5 din bank_n5 cap_cmim w=6.75u l=7.415u $ 32 steps
 xbank_sn0 bank_n0 trim_b0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, its junction is part of the unit
 xbank_sn1 bank_n1 trim_b1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, its junction is part of the unit
 xbank_sn2 bank_n2 trim_b2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, its junction is part of the unit

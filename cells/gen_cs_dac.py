@@ -46,11 +46,22 @@ def length(w):
     return f"{0.13 * max(1.0, W_MIN / w):.2f}u"
 
 
+def weak_nmos(name, d, g, s, w, reason):
+    # A long nmos of this kit leaks more, not less, because its threshold
+    # falls with length, so a weak device is made of two series halves.
+    full = 0.13 * max(1.0, W_MIN / w)
+    if full < 0.5:
+        return [nmos(name, d, g, s, um(w), reason, l=f"{full:.2f}u")]
+    half = f"{full / 2:.2f}u"
+    return [nmos(name + "1", d, g, name + "_half", um(w), reason, l=half),
+            nmos(name + "2", name + "_half", g, s, um(w), reason, l=half)]
+
+
 def nand2(name, out, a, b, wn, wp, reason):
     return [pmos(name + "pa", out, a, "VDDA", um(wp), reason),
             pmos(name + "pb", out, b, "VDDA", um(wp), reason),
-            nmos(name + "na", out, a, name + "_mid", um(wn), reason, l=length(wn)),
-            nmos(name + "nb", name + "_mid", b, "VSS", um(wn), reason, l=length(wn))]
+            *weak_nmos(name + "na", out, a, name + "_mid", wn, reason),
+            *weak_nmos(name + "nb", name + "_mid", b, "VSS", wn, reason)]
 
 
 def nor2(name, out, a, b, wn, wp, reason):

@@ -44,8 +44,8 @@ set bank_caps {
     1 {w 1.815 l 2.015}
     2 {w 2.485 l 2.72}
     3 {w 3.485 l 3.76}
-    4 {w 4.47 l 5.71}
-    5 {w 6.76 l 7.425}
+    4 {w 4.46 l 5.695}
+    5 {w 6.75 l 7.415}
 }
 set bank_switch_width {0 0.15 1 0.15 2 0.15 3 0.15 4 0.3 5 0.6}
 foreach {bit size} $bank_caps {
