@@ -39,19 +39,19 @@ XMN2 N gate_n INN VSS sg13_lv_nmos w=24u l=0.5u ng=2 $ as XMN1
 XMP2 N gate_p INN VDDA sg13_lv_pmos w=32u l=0.18u ng=4 $ as XMP1
 
 * C_TH, P side
-* four 4.713 pF pieces and a 0.646 pF trim piece, 19.50 pF
+* four 4.713 pF pieces and a 1.064 pF trim piece, 19.92 pF
 XCP1 P VSS cap_cmim w=56u l=56u $ 3136 um2, under the 5625 um2 limit
 XCP2 P VSS cap_cmim w=56u l=56u $ as XCP1
 XCP3 P VSS cap_cmim w=56u l=56u $ as XCP1
 XCP4 P VSS cap_cmim w=56u l=56u $ as XCP1
-XCP5 P VSS cap_cmim w=20.7u l=20.7u $ trim piece for alpha = 2
+XCP5 P VSS cap_cmim w=26.58u l=26.58u $ trim piece, sets 1022 codes per volt at tt
 
 * C_TH, N side
 XCN1 N VSS cap_cmim w=56u l=56u $ as XCP1
 XCN2 N VSS cap_cmim w=56u l=56u $ as XCP1
 XCN3 N VSS cap_cmim w=56u l=56u $ as XCP1
 XCN4 N VSS cap_cmim w=56u l=56u $ as XCP1
-XCN5 N VSS cap_cmim w=20.7u l=20.7u $ as XCP5
+XCN5 N VSS cap_cmim w=26.58u l=26.58u $ as XCP5
 
 * Wire loads
 XW1 P VSS cparasitic c=20f $ across the capacitor array

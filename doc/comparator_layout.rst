@@ -28,7 +28,7 @@ strips, and the strips reach Metal2 only at the end next to the channel.
 Each bank capacitor sits above its switch and reset devices, and a Metal5
 bar joins their drains to the bottom plate. C_int sits beyond the bank. A
 TopMetal1 strap joins the top plates of one side and drops to Metal5 in a gap
-between the set or clear inverter and the bank. The smallest MIM (1.17 by 1.285 um) gets one
+between the set or clear inverter and the bank. A MIM under 1.6 um on a side gets one
 Vmim from the script, because the generator leaves it without one.
 
 Routing
@@ -90,9 +90,8 @@ Checks
      - Result
    * - DRC, LVS, extraction, noise at three corners, planted fault
      - ``signoff run signoff/comparator.toml``
-     - SIGNOFF PASS, 105 devices and 13 ports match, 936.8 fF of wiring,
-       14752 um², noise 0.053, 0.040 and 0.071 mV rms at tt, ss_cold and
-       ff_hot
+     - SIGNOFF PASS, 105 devices and 13 ports match, 14752 um², noise
+       0.052, 0.040 and 0.070 mV rms at tt, ss_cold and ff_hot
    * - LU.b and the space beside a wide line, our own measure
      - ``make layout-rules``
      - 0 and 0 violations
@@ -106,6 +105,11 @@ of both banks, and LVS catches it.
 Results on the extracted netlist
 --------------------------------
 
+Every bench of the converter's configuration simulates the extracted
+comparator. The trim banks were sized against it (see the failure note on
+the trim range of the extracted comparator), and comparator_trip gives, with
+the schematic of the same sizes beside it at tt:
+
 .. list-table::
    :header-rows: 1
 
@@ -114,39 +118,29 @@ Results on the extracted netlist
      - Schematic
      - Bench and corner
    * - input-referred noise
-     - 0.053 mV rms
-     - 0.060 mV rms
-     - comparator_noise, tt
+     - 0.052 / 0.040 / 0.070 mV rms
+     - 0.060 mV rms at tt
+     - comparator_noise, tt / ss_cold / ff_hot
    * - decision at 0.1 mV overdrive
-     - 11.73 ns
-     - 8.32 ns
-     - comparator_trip, tt
-   * - trip point at codes 0 and 63
-     - -16.02 and +15.47 mV
-     - -19.69 and +19.69 mV
-     - comparator_trip, tt
-   * - step from code 31 to 32
-     - 1.25 mV
-     - 0.63 mV
-     - comparator_trip, tt
+     - 12.0 / 17.2 / 9.6 ns
+     - 8.3 ns at tt
+     - comparator_trip, tt / ss_cold / ff_hot
+   * - trim range each way from the neutral point
+     - 17.8 / 15.2 / 20.2 mV
+     -
+     - comparator_trip, tt / ss_cold / ff_hot
+   * - largest trim step
+     - 0.596 / 0.527 / 0.693 mV
+     -
+     - comparator_trip, tt / ss_cold / ff_hot
    * - charge per decision
-     - 1.30 pC
+     - 1.32 pC
      - 0.86 pC
      - comparator_trip, tt
-   * - decision at 0.1 mV overdrive
-     - 16.76 ns
-     - 12.2 ns
-     - comparator_trip, ss_cold
-   * - trip point at codes 0 and 63
-     - -13.70 and +13.32 mV
-     - not run
-     - comparator_trip, ss_cold
 
 The extracted figures come from ``signoff sim signoff/lift_charge.toml BENCH
---corner tt``, and the schematic ones from the same command with
-``--schematic`` (comparator_trip) after the estimated wire loads were
-removed from the schematic. The noise of the schematic and its decision at ss_cold
-are the figures of the converter's results table. The trim range and the carry step are worse
-because Di, the clock and the tail carry far more wiring than the
-schematic assumed (43 fF on Di against 3 fF) (see the failure note on the trim range of the extracted
-comparator). The trim banks have not been sized again for it.
+--corner C`` and ``signoff run signoff/comparator.toml``. The schematic's
+decision and charge are from the same bench with ``--schematic`` before the
+banks were resized, and its noise is the figure of the first cut. Di, the
+clock and the tail carry far more wiring than the schematic assumed (43 fF
+on Di against 3 fF), which costs decision time and charge per decision.

@@ -76,15 +76,48 @@ banks next to the latch so that the Di track is short, and by free tracks
 beside Di in both channels. Di+ now carries 15 fF to ground, 11 fF to the
 tail and 6 fF to VDDA.
 
-This is still open. At tt the range is about 15.7 mV against the 19.7 mV of
-the schematic. At ss_cold the same bench on the extracted netlist gives
--13.70 mV at code 0 and +13.32 mV at code 63, with a decision of 16.76 ns,
-where the schematic's smallest range was 16.4 mV (comparator_trim, 8
-samples), so the extracted comparator misses the 15 mV row there. The last
-cut of Di, from 52 to 43 fF, moved the range by only 0.1 mV, so the Di load
-is not the whole cause. The clock (94 fF of wiring) and the tail (60 fF) are
-far heavier than in the schematic as well, and the bank nodes carry the
-junctions of the generator's dogbone contacts (0.10 um² of drain on a
-0.15 um switch). The C4 and C5 trim that matched the carries on the
-schematic no longer holds either. The banks are to be sized again against
-the extracted netlist.
+At tt the range was then about 15.7 mV against the 19.7 mV of the
+schematic, and at ss_cold the same bench gave -13.70 mV at code 0 and
++13.32 mV at code 63, with a decision of 16.76 ns, so the extracted
+comparator missed the 15 mV row there. The last cut of Di, from 52 to
+43 fF, moved the range by only 0.1 mV, so the Di load is not the whole
+cause. The clock (94 fF of wiring) and the tail (60 fF) are far heavier
+than in the schematic as well, and the bank nodes carry the junctions of
+the generator's dogbone contacts (0.10 um² of drain on a 0.15 um switch).
+
+Fix
+---
+
+The banks were sized again against the extracted netlist, in four passes of
+comparator_trip at the three corners, each on a fresh layout from the same
+size table. A switched-off unit loads Di with about its bottom-plate
+wiring and junction, so the effective weight of bit k is close to C_k less a
+fixed part, and the small bits needed the largest increase (C0 by 35%, C5
+by 26%). With the sizes now in the schematic and in the layout script's
+table, comparator_trip on the extracted comparator gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step
+     - Range each way from the neutral point
+     - Decision
+   * - tt
+     - 0.596 mV
+     - 17.8 mV
+     - 12.0 ns
+   * - ss_cold
+     - 0.527 mV
+     - 15.2 mV
+     - 17.2 ns
+   * - ff_hot
+     - 0.693 mV
+     - 20.2 mV
+     - 9.6 ns
+
+The range at ss_cold is 1.6% over the specification's 15 mV, and the
+largest step at ff_hot 1% under the 0.7 mV of the own row trim_carry_step,
+because the trim gain is 1.32 times larger at ff_hot than at ss_cold. The
+clock and tail wiring are still far above the schematic's estimate; cutting
+them would give the window more room.

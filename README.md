@@ -29,6 +29,11 @@ decisions, and two to load CODE and pulse DONE. Power-down (PD high) opens every
 switch and holds the comparator in reset, and the first code after PD falls
 arrives within 1.1 conversion periods.
 
+The design has no static bias, no feedback amplifier and no self-biased
+block: the comparator's tail is a transistor gated by its clock. The
+specification's rows on the stability of feedback amplifiers and the
+start-up of self-biased blocks therefore have nothing to apply to.
+
 ## Ports
 
 | pin | direction | function |
@@ -119,12 +124,13 @@ CPU budget.
 
 | folder | contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block, the top level sar_adc, and the generator of the DAC's unit arrays |
+| cells/ | one SPICE subcircuit a block and the top level sar_adc; track_hold, comparator and sar_adc are hand-written, and cs_dac is typed out by its generator cells/gen_cs_dac.py, committed beside it |
+| layout/ | the Magic script that draws the comparator, our own checks of two kit rules, and the script of the layout picture |
 | rtl/ | conversion control in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice decks of the blocks and of the whole converter |
 | lift_charge/ | measurement code of the benches and the command benches |
 | trim/ | the production trim procedure |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
 | runs/ | configuration of the long runs outside CI |
-| tests/ | tests of the measurement and trim code |
-| doc/ | the design review table, the CPU budget and notes on design failures |
+| tests/ | tests of the measurement, trim and rule-check code; planted faults under tests/faults/ |
+| doc/ | the design review table, the CPU budget, the comparator layout, the power-down breakdown, the crossing runs and notes on design failures |
