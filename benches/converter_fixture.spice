@@ -17,6 +17,11 @@
 * ('timestep too small') as the comparator output switches.
 .option chgtol=1e-14
 
+* As soon as a deck holds an XSPICE device (the bridges and the logic), ngspice
+* cuts trtol from 7 to 1 for every device. We set it back: at 1 the analog blocks
+* took about twice the time points for the same codes.
+.option xtrtol=7
+
 * supplies
 vdda vdda_src 0 {vdd}
 rdda vdda_src VDDA 0.5
