@@ -18,8 +18,8 @@
 .option chgtol=1e-14
 
 * As soon as a deck holds an XSPICE device (the bridges and the logic), ngspice
-* cuts trtol from 7 to 1 for every device. We set it back: at 1 the analog blocks
-* took about twice the time points for the same codes.
+* cuts trtol from 7 to 1 for every device. We set it back, because at 1 the
+* converter took 1.8 times the time points for the same codes.
 .option xtrtol=7
 
 * supplies
