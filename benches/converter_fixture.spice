@@ -17,12 +17,6 @@
 * ('timestep too small') as the comparator output switches.
 .option chgtol=1e-14
 
-* As soon as a deck holds an XSPICE device (the bridges and the logic), ngspice
-* cuts trtol from 7 to 1 for every device, which costs the converter 1.8 times
-* the time points of trtol=7. We raise it to 3 only, because at 7 the transient
-* stalled more often while the comparator latch regenerates.
-.option xtrtol=3
-
 * supplies
 vdda vdda_src 0 {vdd}
 rdda vdda_src VDDA 0.5
