@@ -106,6 +106,163 @@ now about three times its measured CPU (40 minutes for dc_linearity and
 comparator_trim, 25 for supply_current), so that a machine with fewer free
 cores still finishes; the run that failed above is why.
 
+Cost of one conversion
+----------------------
+
+We profiled one conversion on its own. The deck was the converter fixture
+with the stimulus of the converter session (reset and power-down until
+0.6 us, 0.2 mV of differential input, a transient to 5.2 us) and ``rusage
+all`` after its ``tran``, run with ``signoff sim`` at tt. It is kept out of
+the repository. With the sign-off options it took 108 s of CPU, 94 s of them
+in device load. It accepted 6362 time points and rejected 2137, with 29145
+Newton iterations, or 3.4 for each point tried.
+
+Nearly all points sit at the clock edges. Of the 325 accepted points in an
+average 250 ns cycle, 84 fall within 2 ns after the rising edge, 129 within
+3 ns after the falling edge, 46 in the comparator decision (2 to 20 ns after
+the rising edge) and 32 in the settling of P and N after the DAC switches.
+The other 33 are steps of up to the 20 ns maximum. At the rising edge the
+clock source has breakpoints at 0 and 1 ns, CLK_B switches at 0.66 ns, the
+logic's output ramp runs from 0.92 to 1.0 ns with a breakpoint at each end,
+and CLKC follows at 1.05 ns. At the falling edge CLKC falls while the CON and
+POL bits switch, and P and N settle over the next 3 to 4 ns. After each
+breakpoint ngspice goes back to first order and cuts the next step to a tenth
+of the last one.
+
+The largest cause is not in the circuit. As soon as a deck holds an XSPICE
+device, ngspice cuts trtol from 7 to 1 for every device ("Reducing trtol to
+1 for xspice 'A' devices" in the log), which makes the truncation-error limit
+of the transistors seven times tighter as well. ``.option xtrtol=7`` sets it
+back. The profile runs below each add options to the fixture and keep the
+sign-off options. Every run that finished gave code 511.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options added to the fixture
+     - Accepted points
+     - Rejected points
+     - Iterations
+     - CPU
+   * - none (trtol 1)
+     - 6362
+     - 2137
+     - 29145
+     - 108.3 s
+   * - ``xtrtol=7``
+     - 3471
+     - 1040
+     - 17985
+     - 48.5 s
+   * - ``xtrtol=3``
+     - 4551
+     - 1406
+     - 21756
+     - 62.2 s
+   * - ``xtrtol=7 method=trap``
+     - 2654
+     - 776
+     - 14811
+     - 53.5 s
+   * - ``xtrtol=7 reltol=2e-4``
+     - 2864
+     - 840
+     - 15891
+     - 45.5 s
+   * - ``xtrtol=7 abstol=1e-10``
+     - 3480
+     - 1059
+     - 17718
+     - 47.3 s
+   * - ``xtrtol=7 itl4=30``
+     - 3471
+     - 1040
+     - 17985
+     - 49.2 s
+   * - ``xtrtol=7 maxord=3``
+     - 3471
+     - 1040
+     - 17985
+     - 54.2 s
+   * - ``xtrtol=7``, bridge edges of 200 ps in place of 80 ps
+     - 3516
+     - 1128
+     - 18468
+     - 50.8 s
+   * - ``xtrtol=7 klu``
+     - 
+     - 
+     - 
+     - stopped after 4 minutes
+
+The CPU of the same run varies by about 15% with the load on the machine
+(the same 17985 iterations took 41.2 and 47.0 s of device load), so the
+iterations are the better measure. ``itl4=30`` changed nothing, so outside a
+stall no time point failed Newton within ten iterations, and every rejected
+point was rejected for its truncation error. The logic's 80 ps output edges
+are about as fast as those of the kit cells they feed (40 to 55 ps from 10 to
+90% on CLK_B, CLKC and TRACK), and slower ones gained nothing. The PWL sources
+add a few dozen breakpoints to a whole run, which is not measurable. We did
+not take ``reltol=2e-4`` further, because ``reltol=1e-3`` had already changed
+comparator decisions (see the note on wrong comparator decisions at loose
+tolerances).
+
+Attempts
+^^^^^^^^
+
+A change counts when, on the same circuit, T511, T512 and T513 at trim code
+32 (nominal, no mismatch) agree with and without it within 1/32 LSB
+(0.0306 mV) at tt, and dc_linearity gives the same eight codes at tt, ss_cold
+and ff_hot. The transitions come from ``signoff sim runs/midscale.toml
+midscale --corner tt``, which bisects them to 1/128 LSB, and the codes from
+``signoff sim signoff/lift_charge.toml dc_linearity --corner CORNER``. The CPU
+is the user time of the run from ``/usr/bin/time -v``, and for dc_linearity
+a point is an eighth of it. The runs shared the machine with other
+simulations. The runs before the change used the sources of commit cb494fe,
+with the midscale bench added (it changes no netlist).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Commit
+     - CPU
+     - Result
+   * - before: sign-off options
+     - cb494fe
+     - dc_linearity 728.9 / 677.8 / 721.1 s at tt / ss_cold / ff_hot
+       (91.1 s a point at tt), midscale 1936 s for 25.7 conversions
+     - codes 59, 188, 317, 446, 576, 705, 834, 963 at tt, 58, 187, 317,
+       446, 576, 705, 835, 964 at ss_cold, 59, 188, 317, 446, 575, 705, 833,
+       962 at ff_hot. T511, T512 and T513 -0.31342, 0.32488 and 1.2919 mV,
+       no trial retried
+   * - 1: ``xtrtol=7``
+     - 97538e8
+     - dc_linearity 437.0 s at tt (54.6 s a point), midscale 1240 s for
+       25.7 conversions
+     - failed. The codes at tt and the transitions agree (T511, T512 and
+       T513 -0.32871, 0.32488 and 1.2842 mV, within 0.016 LSB), but midscale
+       retried one trial after a stall, and dc_linearity at ss_cold stopped
+       at 22.26 us with 'timestep too small'
+   * - 2: ``xtrtol=7 method=trap``
+     - 97538e8 with the option added to the fixture, not committed
+     - dc_linearity 388.6 s at tt (48.6 s a point)
+     - failed. Code 8 is 964 against 963 at tt
+   * - 3: ``xtrtol=3``
+     - 647faa4
+     - 
+     - failed. dc_linearity at tt stopped at 10.51 us with 'timestep too
+       small'
+
+None of the three attempts passed, and none reached the 45 s a conversion
+that the plan needs. The fixture is back at the options of cb494fe, so a
+conversion still costs about 91 s at tt. The note on converter transient
+stalls at a raised trtol describes the stalls. With ``abstol=1e-10`` the
+decks ran through both stall points, and that option changed the iterations
+of the profile by 1.5%, so ``xtrtol=7 abstol=1e-10`` is the next candidate.
+It has not been through the acceptance test, and with the 54.6 s a point of
+attempt 1 it would still miss 45 s.
+
 The production trim
 -------------------
 
