@@ -2,10 +2,10 @@ Converter transient stalls at a raised trtol
 ============================================
 
 XSPICE cuts trtol to 1 for every device of the converter, and setting it back
-to 7 nearly halved the CPU of a conversion with the same codes at tt (see the
+to 7 cut the CPU of a conversion by 40% with the same codes at tt (see the
 CPU budget, cost of one conversion). The transient then stalled more often.
 dc_linearity at ss_cold stopped with 'timestep too small' at 22.2578 us, and
-midscale at tt retried one trial of 32 after a stall at 4.00633 us. At trtol
+midscale at tt retried one trial of 31 after a stall at 4.00633 us. At trtol
 3, dc_linearity stopped at tt instead, at 10.508 us. At trtol 1 the same decks
 ran through at all three corners, and midscale retried no trial.
 
