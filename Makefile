@@ -55,9 +55,10 @@ msb-dnl: setup all
 	done
 
 # Each block's shortest bench at the crossings, and dc_linearity at 8 MHz.
+# Slow and cold is the sign-off corner ss_cold, which CI runs.
 # Every run is kept, and a failed one is listed in the summary and fails the
 # target after the rest have run.
-CROSSING_CORNERS ?= ss_cold ff_hot_low ss_cold_bcs ff_hot_wcs
+CROSSING_CORNERS ?= ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES ?= track_hold_step dac_settle dac_weights comparator_trip
 crossings: setup all
 	mkdir -p build/crossings
