@@ -31,7 +31,9 @@ the sign-off configuration.
        current-limited tail. Two banks driven by TRIM and its complement keep
        the total capacitance constant and the steps uniform.
      - comparator_trim (rows trim_range and comparator_offset_trimmed) at three
-       corners with eight mismatch samples. The crossing runs come later.
+       corners with eight mismatch samples; comparator_trip (own row
+       trim_carry_step) at three corners; comparator_trip at the crossings
+       (make crossings).
    * - R2
      - POL and CONNECT of one capacitor change on the same edge. A polarity
        50 ps late moves 2.4 fC the wrong way on the MSB (0.75 LSB above
@@ -51,8 +53,9 @@ the sign-off configuration.
        neighbours, keeping the best. Unit capacitors of 2.5 × 2.5 µm.
      - tests/test_trim.py on synthetic charge-sharing transfer curves, offsets
        of both signs, 1.5 mV and 12 mV, at α 2 and 3, and tests/test_searches.py
-       through the transition searches of msb_dnl. msb_dnl on transistors runs
-       outside CI (make msb-dnl). Tests on the model come later.
+       through the transition searches of msb_dnl. msb_dnl runs the production
+       trim on the transistors in the sign-off run. Tests on the model come
+       later.
    * - R4
      - The CPU plan summed to 180 to 280 CPU-minutes with faults, against 150.
      - serious
@@ -60,10 +63,9 @@ the sign-off configuration.
        runs for T512, the CPU of one conversion measured first and the plan
        re-budgeted from it.
      - The CPU budget document, with the measured conversion and the whole
-       CI run.
-       One conversion costs about 89 CPU-seconds (dc_linearity at tt), so
-       msb_dnl stays outside CI
-       and its row stays pending.
+       CI run. One conversion costs about 91 CPU-seconds (dc_linearity at
+       tt), and three attempts to halve it were not accepted, so that figure
+       stands on the pending list.
    * - R5
      - At ss_cold near 0.54 V both devices of the transmission gate are below
        threshold, so a near-Nyquist sine sees a signal-dependent time constant
@@ -87,8 +89,8 @@ the sign-off configuration.
      - minor
      - Settling budgeted at 8 MHz, and the model takes each capacitor's settled
        weight at each rate.
-     - dac_settle prints the settling at 62.5 ns. model_enob at 500 kS/s and an
-       8 MHz dc_linearity run come later.
+     - dac_settle prints the settling at 62.5 ns; dc_linearity at 8 MHz at
+       ss_cold in the crossing runs. model_enob at 500 kS/s comes later.
    * - R8
      - The range was written as VREF/α, which read as peak-to-peak gives α = 1.
      - minor
@@ -110,7 +112,8 @@ the sign-off configuration.
        code alone. After the prediction the trim walks towards the smaller
        estimate until both neighbours give larger ones.
      - tests/test_trim.py, the +12 LSB case itself and offsets across the whole
-       trim range. The same on the model comes later.
+       trim range, for the production trim that now starts from the CODE9
+       threshold. The same on the model comes later.
    * - I2
      - A part is trimmed once, but a fresh trim at -20 C and 85 C hides the
        drift of a threshold offset against a correction that follows kT/q
@@ -119,10 +122,10 @@ the sign-off configuration.
      - msb_dnl trims at 27 C and holds that code at the corner's temperature.
        The input pair is sized for about 1 mV of untrimmed spread, and
        comparator_trim reports the drift from a 27 C trim.
-     - comparator_trim (offset_drift_from_27c_trim); msb_dnl outside CI,
-       where the kept 27 C code leaves about 0.2 mV at 85 C on both ff_hot
-       samples. The row still misses at ff_hot on one sample, from codes
-       511 and 512 both narrow (note on narrow codes beside the MSB
+     - comparator_trim (offset_drift_from_27c_trim); msb_dnl in the sign-off
+       run, which trims at 27 C and measures the kept code at each corner's
+       temperature. The narrow codes that made it miss at ff_hot came from a
+       light MSB, fixed in cs_dac (note on narrow codes beside the MSB
        transition).
 
 Second round
