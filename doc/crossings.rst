@@ -1,0 +1,83 @@
+Crossing runs
+=============
+
+The sign-off corners are tt, ss_cold (ss, 1.08 V, -20 C, slow passives) and
+ff_hot (ff, 1.32 V, 85 C, fast passives). The specification's ranges allow
+other combinations, and each block's shortest bench was run once at three of
+them outside CI: fast and hot at low supply (ff_hot_low: ff, 1.08 V, 85 C,
+fast passives), and passives against transistors (ss_cold_bcs: ss transistors
+with fast passives at 1.08 V and -20 C, and ff_hot_wcs: ff transistors with
+slow passives at 1.32 V and 85 C). Slow and cold is the sign-off corner
+ss_cold itself. One dc_linearity run at 8 MHz (500 kS/s) was made at ss_cold.
+
+``make crossings`` runs them all from runs/crossings.toml, which adds the three
+corners to the sign-off configuration, and writes a summary to
+build/crossings/. Every figure below comes from that run, on the schematic of
+track_hold and cs_dac and the extracted comparator, nominal, no mismatch,
+except where a row names its samples.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - track_hold_step: track error after 1 us, droop over the hold
+     - 0.017, 0.111 LSB
+     - 0.018, 0.0004 LSB
+     - 0.0002, 0.095 LSB
+   * - dac_settle: precharge error, sharing error after 125 ns
+     - 0.009, 0.145 LSB
+     - 0.006, 0.0006 LSB
+     - 0.005, 0.064 LSB
+   * - dac_weights: MSB weight error (row dac_msb_weight, at most 0.1 LSB)
+     - +0.491 LSB, missed
+     - +0.007 LSB
+     - -0.006 LSB
+   * - comparator_trip: largest trim step (row trim_carry_step, at most
+       0.7 mV)
+     - 0.674 mV
+     - 0.518 mV
+     - 0.732 mV, missed
+   * - comparator_trip: trim range each way from the neutral point
+       (trim_range asks 15 mV)
+     - 19.8 mV
+     - 14.1 mV, missed
+     - 21.8 mV
+   * - comparator_trip: decision at 0.1 mV (row comparator_decision, at
+       most 20 ns)
+     - 11.2 ns
+     - 15.8 ns
+     - 10.4 ns
+
+Misses
+------
+
+At ff_hot_low the MSB is 0.49 LSB heavy. The capacitors that wait for their
+turn keep their top plates at VREF, 1.0 V, while the gates of their pmos
+sharing switches sit at VDDA. At 1.08 V that holds the pmos off by only
+80 mV, and at 85 C on the fast corner those switches leak from the waiting
+top plates into P and N, so the low bits lose charge before they are
+shared and the MSB reads heavy. At 1.32 V the same switches are held off by
+0.32 V and the error is -0.018 LSB. A throwaway copy of the DAC with the
+top-plate pmos sharing switches at l = 0.4 um, where this kit's pmos leaks
+about ten times less, gave +0.217 LSB, so the leak of those switches is
+about half of it. The rest is not found yet. The case stays on the pending
+list with its figure, and the mend (a longer or stacked top-plate switch
+that still settles in 125 ns, or a sharing switch held off from a level
+above VREF) is not built.
+
+At ss_cold_bcs the trim reaches only 14.1 mV each way. Fast passives with
+slow transistors give the smallest trim gain of all, and the trim gain at
+ff_hot is 1.46 times larger, while the steps at ff_hot must stay under
+0.7 mV, so no size of the banks meets both. At ff_hot_wcs, slow passives
+with fast transistors give the largest trim gain, and the steps reach
+0.732 mV, over the 0.7 mV of the own row trim_carry_step (a part with no
+offset keeps at most 0.37 mV, inside the specification's 0.5 mV). Both cases
+stay on the pending list. A trim gain that follows the corners less (the design review's
+budget is a spread of 1.5 over corners and crossings) is the fix, and it is
+not built.
