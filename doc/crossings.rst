@@ -54,6 +54,13 @@ Results
      - 15.8 ns
      - 10.4 ns
 
+At 8 MHz at ss_cold (``signoff sim runs/crossings.toml dc_linearity --corner
+ss_cold --at fclk=8e6``, with DONE every 4 us) the eight codes are 51, 182,
+314, 446, 577, 709, 841 and 972, the same as at 4 MHz, so the largest
+distance from the best-fit line is 0.393 LSB and the slope is within 0.19% of
+1022 codes per volt. Sharing in 62.5 ns and the comparator's 62.5 ns of
+reset hold at the slowest corner.
+
 Misses
 ------
 
