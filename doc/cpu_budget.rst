@@ -266,74 +266,59 @@ attempt 1 it would still miss 45 s.
 The production trim
 -------------------
 
-msb_dnl is the exception. The trim on the transistors searches T511, T512 and
-T513 at 0.04 LSB for every code it measures, at the two probe codes, the
-predicted code and its neighbours, and measures the kept code again at the
-corner's temperature. That is about 9 bisection steps a transition and five
-to six codes. The run at tt below took 127.7 conversion-equivalents (T512
-from MSB-only runs) and about 3.2 CPU-hours for each sample, and the one at
-ff_hot, which measures the kept code again at 85 C, 149.9 and about 3.8. The row asks for
-2 samples at 3 corners, so msb_dnl alone takes about twenty CPU-hours, eight
-times the whole budget.
+In the first cut msb_dnl ran a long trim: two probe codes, a line through
+them, then the predicted code and its neighbours, each with T511, T512 and
+T513 searched to 0.04 LSB. That took 127.7 conversion-equivalents and about
+3.2 CPU-hours a sample at tt (149.9 and 3.8 at ff_hot, on commit 930dbd5),
+about twenty CPU-hours for the row, so it ran outside CI.
 
-We have cut what can be cut within the row: every trial starts from
-power-down with no settling conversion, all trials of a sample run in one
-ngspice process with ``alterparam`` and ``reset``, T512 comes from MSB-only
-runs, brackets start from the previous transition, and a code measured once
-is never measured again. That is still far from CI, so msb_dnl runs outside
-it with ``make msb-dnl`` (configuration ``runs/msb_dnl.toml``), and the row
-stays on the pending list. Its recorded results are below, each from the
-command that ``make msb-dnl`` runs, ``signoff sim runs/msb_dnl.toml msb_dnl
---corner CORNER --samples 2``, started by hand after ``make all`` on the
-sources of commit 930dbd5, with the two samples on two cores. All are from
-the schematic. The CPU is the time of each sample's one ngspice process: its wall
-time less the 17 minutes for which it was stopped while the CI run had the
-cores.
+The production trim is now what a tester would run. It bisects the trim
+codes for the change of CODE9 with the inputs shorted (eight MSB-only trials,
+about 3.8 conversion-equivalents), measures T512 from MSB-only trials and
+T511 and T513 from full conversions at that code, each to 1/16 LSB from a
+bracket that the previous transition gives, and moves to the neighbour only
+while the estimate is over half the local step. At a corner other than tt it
+measures the kept code again at the corner's temperature, and it takes the
+code width from two conversions at -0.45 and +0.45 V. A sample costs 17.7
+conversions when the threshold code is kept, 30.0 when one move is tried at
+tt, and 42.4 at ss_cold and ff_hot with one move.
+
+The runs below are ``signoff sim signoff/lift_charge.toml msb_dnl --corner
+CORNER --samples 2`` on the circuit of commit ab9ed08 (the comparator
+extracted, the rest schematic), the three corners at once, which shared the
+8 cores with up to four other simulations. The CPU is the user time of the
+run from ``/usr/bin/time -v``, both samples together.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner, sample
-     - Trim code
-     - DNL of codes 511 and 512
+   * - Corner
+     - Samples 1 and 2: kept code, largest DNL of 511 and 512
      - Conversions
      - CPU
-   * - tt, 1
-     - 32 (estimates -0.95, -0.24 and +0.37 mV at 31, 32 and 33)
-     - -0.109 and -0.359 LSB
-     - 127.7
-     - about 3 h 12 min
-   * - tt, 2
-     - 35 (estimates -0.67, -0.09 and +0.55 mV at 34, 35 and 36)
-     - -0.328 and -0.422 LSB
-     - 127.7
-     - about 3 h 12 min
-   * - ff_hot, 1
-     - 32 at 27 C (estimates -0.92, -0.18 and +0.40 mV at 31, 32 and 33), held at 85 C
-     - -0.141 and -0.328 LSB at 85 C
-     - 149.9
-     - about 3 h 48 min
-   * - ff_hot, 2
-     - 35 at 27 C (estimates -0.70, -0.06 and +0.55 mV at 34, 35 and 36), held at 85 C
-     - -0.609 and -0.391 LSB at 85 C
-     - 149.9
-     - about 3 h 48 min
+     - Wall time
+   * - tt
+     - 31, 0.024 LSB; 31, 0.071 LSB
+     - 30.0, 17.7
+     - 56 min
+     - 38 min
    * - ss_cold
-     - not run
-     -
-     -
-     -
+     - 31, 0.120 LSB; 32, 0.209 LSB
+     - 42.4, 42.4
+     - 102 min
+     - 55 min
+   * - ff_hot
+     - 31, 0.113 LSB; 32, 0.354 LSB
+     - 30.0, 42.4
+     - 87 min
+     - 56 min
 
-At tt the row's figure, the larger DNL magnitude of the two codes, is 0.359 and
-0.422 LSB against 0.5, met on the schematic with 0.08 LSB to spare. The trim's own estimate of the
-offset left at the kept code is 0.24 and 0.09 mV. Both codes are narrower
-than an LSB in both samples, which an offset does not do (it widens one code
-and narrows the other); the cause of that common narrowing is not found yet,
-and it takes most of the row's margin.
+So msb_dnl takes about 245 CPU-minutes of the sign-off run, and its longest
+sample, 42.4 conversions, sets the wall time of the whole run at about an
+hour on a free machine. It runs first in the configuration so that it starts
+at once.
 
-At ff_hot the second sample misses the row: 0.609 LSB against 0.5, with both
-codes narrow again (together 1.0 LSB short of two LSB). The offset that the
-two widths give at 85 C is about 0.2 mV, in line with the drift that
-comparator_trim reports, so the miss comes from the common narrowing, not from
-the drift of a 27 C trim. The note on narrow codes beside the MSB transition
-under doc/failures/ keeps what is known of it.
+The long reference trim (``make msb-dnl``, the production trim and then a
+walk over both neighbours of its code) was started at tt on the same circuit
+while the rest was built, at the lowest priority. Its results are in the
+closing section below if it finished.
