@@ -48,16 +48,24 @@ def latchup_violations(layout, cell, reach_um=REACH_UM):
     return (nplus - covered).merged()
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def open_layout(argv, description, label):
+    """The layout and top cell named on the command line, or None after saying why not."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("gds")
     parser.add_argument("--top")
     args = parser.parse_args(argv)
     try:
-        layout, cell = read_layout(args.gds, args.top)
+        return read_layout(args.gds, args.top)
     except (OSError, RuntimeError, ValueError) as error:
-        print(f"lu_b: cannot check: {error}", file=sys.stderr)
+        print(f"{label}: cannot check: {error}", file=sys.stderr)
+        return None
+
+
+def main(argv=None):
+    opened = open_layout(argv, __doc__, "lu_b")
+    if opened is None:
         return 2
+    layout, cell = opened
 
     far = latchup_violations(layout, cell)
     for polygon in list(far.each())[:10]:

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Kit rules on the space beside a wide line, measured on a drawn layout."""
 
-import argparse
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from check_latchup import flat_region, read_layout  # noqa: E402
+from check_latchup import flat_region, open_layout  # noqa: E402
 from kit_layers import drawing_layers  # noqa: E402
 
 # layer, line wider than (um), parallel run above (um), least space (um)
@@ -36,15 +35,10 @@ def wide_spacing_violations(layout, cell):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
-    parser.add_argument("--top")
-    args = parser.parse_args(argv)
-    try:
-        layout, cell = read_layout(args.gds, args.top)
-    except (OSError, RuntimeError, ValueError) as error:
-        print(f"wide_spacing: cannot check: {error}", file=sys.stderr)
+    opened = open_layout(argv, __doc__, "wide_spacing")
+    if opened is None:
         return 2
+    layout, cell = opened
 
     total = 0
     for (name, width, run, space), pairs in wide_spacing_violations(layout, cell):

@@ -51,41 +51,30 @@ start-up of self-biased blocks therefore have nothing to apply to.
 
 ## Results
 
-Every figure below comes from the schematic (transistors of the kit's
-sg13_lv models, the kit's standard cells at the logic boundary, estimated wire
-loads). Each was printed by `signoff sim signoff/lift_charge.toml BENCH
---corner CORNER`, run from the project's root with the bench and corner
-named in its row. Rows with samples are fixed-seed mismatch runs. Nothing
-here comes from an extracted layout or from a model yet.
+The comparator is drawn (layout/comparator.tcl), and every bench below
+simulates its extracted netlist. The track-and-hold and the DAC are
+simulated from their schematics, with the kit's sg13_lv models, the kit's
+standard cells at the logic boundary and estimated wire loads, and the logic
+runs through d_cosim. Nothing here comes from a model yet. Each figure was
+printed by the sign-off run of `.ci/run` in a clean clone of commit
+FINAL_COMMIT (`signoff run signoff/lift_charge.toml`, and
+`signoff run signoff/comparator.toml` for the comparator alone), with the
+bench and corner named in its row. Rows with samples are fixed-seed mismatch
+runs.
 
 | figure | specification | result | bench | corner |
 |---|---|---|---|---|
-| codes for -450 to +450 mV in steps of 128.6 mV | | 59, 188, 317, 446, 576, 705, 834, 963 | dc_linearity | tt |
-| largest distance from the best-fit line (convert_tt, dc_linearity) | ≤ 2 LSB | 0.405 / 0.31 / 0.821 LSB | dc_linearity | tt / ss_cold / ff_hot |
-| first valid code after power-down | ≤ 2 periods | 1.069 periods at each corner | wake | tt / ss_cold / ff_hot |
-| VDDA plus VREF current at 250 kS/s | ≤ 10 µA | 3.64 µA (VDDA 2.38, VREF 1.26) | supply_current | tt |
-| power-down current (stretch) | ≤ 100 nA | 230 nA, not met | powerdown | ff_hot |
-| comparator offset after trim, 8 samples | ≤ 0.5 mV | at most 0.29 / 0.21 / 0.32 mV | comparator_trim | tt / ss_cold / ff_hot |
-| trim range, 8 samples | ≥ 15 mV | at least 19.4 / 16.4 / 22.2 mV | comparator_trim | tt / ss_cold / ff_hot |
-| comparator offset before trim, sigma of 8 samples | reported | 1.01 / 1.02 / 1.03 mV | comparator_trim | tt / ss_cold / ff_hot |
-| offset at the corner with the code trimmed at 27 C, 8 samples | reported | at most 0.29 / 0.46 / 0.32 mV | comparator_trim | tt / ss_cold / ff_hot |
-| comparator input-referred noise, estimated from .noise | ≤ 0.3 mV rms | 0.060 / 0.045 / 0.081 mV rms | comparator_noise | tt / ss_cold / ff_hot |
-| comparator decision at 0.1 mV overdrive | | 8.4 / 12.2 / 6.6 ns | comparator_trip | tt / ss_cold / ff_hot |
-| track-and-hold sampled error, near-Nyquist full-scale sine | | 0.008 / 0.134 / 0.022 LSB rms | track_hold_sine | tt / ss_cold / ff_hot |
-| DAC polarity settled before a sharing switch closes | | 2.38 / 2.83 / 1.97 ns | dac_order | tt / ss_cold / ff_hot |
-| DAC sharing settled after 125 ns | | 0.004 LSB | dac_settle | tt |
-| largest DNL magnitude of codes 511 and 512 after the production trim, 2 samples (msb_dnl_trimmed, from `signoff sim runs/msb_dnl.toml`, outside CI) | ≤ 0.5 LSB | 0.359 / 0.422 LSB at tt; 0.328 / 0.609 LSB at ff_hot, not met; ss_cold not run | msb_dnl | tt / ff_hot |
+RESULTS_TABLE
 
-The slope of the eight codes at tt is 1004 codes per volt against 1024, so
-the effective α is about 1.96 rather than 2 (C_TH plus the parasitic of P and
-N is short of 4·C_DAC). The best-fit figure allows for gain, but the input
-range is 1.02 V peak-to-peak rather than 1.0 V until C_TH is trimmed.
+The eight DC codes rise 1021.4 codes per volt at tt, 1023.9 at ss_cold and
+1016.7 at ff_hot against the 1022 of 511 units at α = 2 (own row within 1%),
+after C_TH was trimmed so that tt lies between the two.
 
 The rows that are not met yet, and the parts of the specification that are
 not built yet, are listed in `signoff/pending` with their best figure and
-reason. CI prints that list. The production trim on the transistors
-(msb_dnl) runs outside CI, and its recorded results are in the CPU budget
-under doc/.
+reason, and CI prints that list. The crossing runs outside CI (`make
+crossings`, doc/crossings.rst) found three cases that miss a row, and they
+stand on that list too.
 
 ## Getting started
 
@@ -100,7 +89,10 @@ make test       # Python packages, the logic model, the lint of the RTL and the 
 ```
 
 `make convert` runs the whole converter in ngspice for 57.5 µs of simulated
-time, which takes about 12 CPU-minutes.
+time, which takes about 12 CPU-minutes. `make layout` draws the comparator
+(part of `make all`), `make layout-rules` runs our own checks of the kit's
+rules LU.b and the space beside a wide line on it, and `make crossings` runs
+the crossing cases.
 
 ## Sign-off
 
@@ -112,13 +104,14 @@ asks for it, and holds every figure to the specification. Only SIGNOFF PASS on
 its last line is signed off. SIGNOFF OPEN means that every failing item is on
 the pending list, and that is the state of the design today.
 
-`.ci/run` installs what CI needs, runs `make test` and the whole sign-off, and
-prints `signoff/pending`.
+`.ci/run` installs what CI needs, runs `make test` and `signoff run` on every
+configuration in signoff/ (the converter's, of kind models, and the drawn
+comparator's, of kind analog), and prints `signoff/pending`.
 
-The production trim on the transistors (the row msb_dnl_trimmed) takes
-hours of CPU for each sample and corner, far more than CI can hold, so it is a
-make target of its own (`make msb-dnl`), whose results are recorded in the
-CPU budget.
+The production trim on the transistors (the row msb_dnl_trimmed) runs in the
+sign-off run, two samples at each corner, and sets its wall time at about an
+hour. `make msb-dnl` runs a longer reference trim, which also measures both
+neighbours of the kept code, outside CI.
 
 ## Contents
 
