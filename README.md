@@ -52,19 +52,44 @@ start-up of self-biased blocks therefore have nothing to apply to.
 ## Results
 
 The comparator is drawn (layout/comparator.tcl), and every bench below
-simulates its extracted netlist. The track-and-hold and the DAC are
+that holds it simulates its extracted netlist, although signoff's own table
+calls those rows met on the schematic. The track-and-hold and the DAC are
 simulated from their schematics, with the kit's sg13_lv models, the kit's
 standard cells at the logic boundary and estimated wire loads, and the logic
 runs through d_cosim. Nothing here comes from a model yet. Each figure was
 printed by the sign-off run of `.ci/run` in a clean clone of commit
-FINAL_COMMIT (`signoff run signoff/lift_charge.toml`, and
+b71dfcc (`signoff run signoff/lift_charge.toml`, and
 `signoff run signoff/comparator.toml` for the comparator alone), with the
 bench and corner named in its row. Rows with samples are fixed-seed mismatch
 runs.
 
 | figure | specification | result | bench | corner |
 |---|---|---|---|---|
-RESULTS_TABLE
+| codes for -450 to +450 mV in steps of 128.6 mV | | 52, 183, 315, 446, 577, 709, 840, 971 | dc_linearity | tt |
+| largest distance from the best-fit line (convert_tt, dc_linearity) | ≤ 2 LSB | 0.393 / 0.393 / 0.429 LSB | dc_linearity | tt / ss_cold / ff_hot |
+| slope against 1022 codes per volt (own row) | within 1% | 0.06 / 0.19 / 0.52% | dc_linearity | tt / ss_cold / ff_hot |
+| largest DNL magnitude of codes 511 and 512 after the production trim, 2 samples | ≤ 0.5 LSB | 0.024, 0.212 / 0.120, 0.209 / 0.113, 0.354 LSB | msb_dnl | tt / ss_cold / ff_hot |
+| MSB weight error without mismatch (own row) | within 0.1 LSB | 0.026 / 0.006 / 0.013 LSB | dac_weights | tt / ss_cold / ff_hot |
+| first valid code after power-down | ≤ 2 periods | 1.069 periods at each corner | wake | tt / ss_cold / ff_hot |
+| VDDA plus VREF current at 250 kS/s | ≤ 10 µA | 4.61 µA (VDDA 3.33, VREF 1.28) | supply_current | tt |
+| power-down current (stretch) | ≤ 100 nA | 199 nA, not met | powerdown | ff_hot |
+| comparator offset after trim, 8 samples | ≤ 0.5 mV | at most 0.27 / 0.21 / 0.26 mV | comparator_trim | tt / ss_cold / ff_hot |
+| trim range, 8 samples | ≥ 15 mV | at least 17.8 / 15.2 / 20.1 mV | comparator_trim | tt / ss_cold / ff_hot |
+| comparator offset before trim, sigma of 8 samples | reported | 0.95 to 0.96 mV | comparator_trim | each corner |
+| offset at the corner with the code trimmed at 27 C, 8 samples | reported | at most 0.27 / 0.27 / 0.49 mV | comparator_trim | tt / ss_cold / ff_hot |
+| largest trim step, single unit or carry (own row) | ≤ 0.7 mV | 0.596 / 0.527 / 0.693 mV | comparator_trip | tt / ss_cold / ff_hot |
+| comparator decision at 0.1 mV overdrive (own row) | ≤ 20 ns | 12.0 / 17.2 / 9.6 ns | comparator_trip | tt / ss_cold / ff_hot |
+| comparator input-referred noise, estimated from .noise | ≤ 0.3 mV rms | 0.052 / 0.040 / 0.070 mV rms | comparator_noise | tt / ss_cold / ff_hot |
+| track-and-hold sampled error, near-Nyquist full-scale sine (own row) | ≤ 0.3 LSB rms | 0.008 / 0.136 / 0.022 LSB rms | track_hold_sine | tt / ss_cold / ff_hot |
+| DAC polarity settled before a sharing switch closes (own row) | ≥ 1 ns | 2.38 / 2.82 / 2.07 ns | dac_order | tt / ss_cold / ff_hot |
+| comparator alone: DRC, LVS, noise on its extraction, planted layout fault | no error, match | SIGNOFF PASS | signoff/comparator.toml | three corners |
+
+The dac_weights samples print the same drawn capacitors as the msb_dnl
+samples (the first unit of C8 at 9.76496 and 9.78210 fF at tt), so the two
+benches see the same mismatch draws. comparator_memory, which has no row and
+so does not run in the sign-off run, gives the same trip point after a run of
+high and a run of low decisions, at 4 and 8 MHz, to 1.5 µV at each corner
+(`signoff sim signoff/lift_charge.toml comparator_memory --corner CORNER`).
 
 The eight DC codes rise 1021.4 codes per volt at tt, 1023.9 at ss_cold and
 1016.7 at ff_hot against the 1022 of 511 units at α = 2 (own row within 1%),
