@@ -318,7 +318,51 @@ sample, 42.4 conversions, sets the wall time of the whole run at about an
 hour on a free machine. It runs first in the configuration so that it starts
 at once.
 
-The long reference trim (``make msb-dnl``, the production trim and then a
-walk over both neighbours of its code) was started at tt on the same circuit
-while the rest was built, at the lowest priority. Its results are in the
-closing section below if it finished.
+The long reference trim (``make msb-dnl MSB_CORNERS=tt``: the production
+trim, then a walk over both neighbours of its code) ran at tt on the same
+circuit while the rest was built, at the lowest priority. It kept the
+production trim's code on both samples (31 and 32, 42.4 conversions each)
+and gave 0.024 and 0.212 LSB, the same as the sign-off run below. It was not
+run at ss_cold and ff_hot, which would take about three more CPU-hours each.
+On sample 2 the first run above and this one disagree, which the note on a
+conversion that did not repeat describes.
+
+The whole run after the corners were closed
+-------------------------------------------
+
+``.ci/run`` in a fresh clone of commit b71dfcc (``d=$(mktemp -d); git clone
+-q . $d/main; cp -r ../shared $d/shared; cd $d/main && CI=true
+HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run``) exited 0, with SIGNOFF PASS
+for the comparator and SIGNOFF OPEN for the converter. It took 1 h 13 min of
+wall time and 421 CPU-minutes (user time, build and tests included), while
+the long reference trim ran beside it at the lowest priority. That is over
+the plan's 60 minutes and inside CI's 120.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - CPU, measured
+     - Run behind it
+   * - msb_dnl, 2 samples at 3 corners
+     - about 245 min
+     - the runs of the table above
+   * - comparator_trim, 8 samples a corner on the extracted comparator
+     - about 13 min a corner
+     - ``signoff sim ... comparator_trim --corner ss_cold --samples 8``, 782 s
+   * - dc_linearity, 3 corners
+     - about 37 min
+     - 747 and 738 s at ss_cold and ff_hot, 729 s at tt before the DAC fix
+   * - dac_weights, 9 runs
+     - about 13 min
+     - 85 s a run at tt
+   * - wake, supply_current, powerdown, block benches, faults
+     - the rest, about 100 min
+     - the clean-clone run less the items above
+
+The planted faults took 86 s in the run (the DAC fault reruns dac_weights at
+three corners) and 4 s for the layout fault. The run in the closing note of
+the previous cut, without msb_dnl, took 136 CPU-minutes, so msb_dnl and the
+extracted comparator add about 285. Cutting the conversion cost is what
+would bring the run back to the plan's hour, and it stays on the pending
+list.
