@@ -322,10 +322,11 @@ The long reference trim (``make msb-dnl MSB_CORNERS=tt``: the production
 trim, then a walk over both neighbours of its code) ran at tt on the same
 circuit while the rest was built, at the lowest priority. It kept the
 production trim's code on both samples (31 and 32, 42.4 conversions each)
-and gave 0.024 and 0.212 LSB, the same as the sign-off run below. It was not
-run at ss_cold and ff_hot, which would take about three more CPU-hours each.
-On sample 2 the first run above and this one disagree, which the note on a
-conversion that did not repeat describes.
+and gave 0.024 and 0.212 LSB, the same as the clean-clone sign-off run
+below. On sample 2 both differ from the run in the table above (code 31,
+0.071 LSB), which the note on a conversion that did not repeat describes. It
+was not run at ss_cold and ff_hot, which would take about three more
+CPU-hours each.
 
 The whole run after the corners were closed
 -------------------------------------------
@@ -357,12 +358,12 @@ the plan's 60 minutes and inside CI's 120.
      - about 13 min
      - 85 s a run at tt
    * - wake, supply_current, powerdown, block benches, faults
-     - the rest, about 100 min
+     - the rest, about 90 min
      - the clean-clone run less the items above
 
 The planted faults took 86 s in the run (the DAC fault reruns dac_weights at
-three corners) and 4 s for the layout fault. The run in the closing note of
-the previous cut, without msb_dnl, took 136 CPU-minutes, so msb_dnl and the
+three corners) and 4 s for the layout fault. The clean-clone run of da2f040
+above, without msb_dnl, took 136 CPU-minutes, so msb_dnl and the
 extracted comparator add about 285. Cutting the conversion cost is what
 would bring the run back to the plan's hour, and it stays on the pending
 list.
