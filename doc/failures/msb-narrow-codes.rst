@@ -187,5 +187,14 @@ edge of conduction at ss_cold, and the ss_cold figures above include it.
 The residues after the sequences of codes 0 and 1023 grew by 0.5% at tt (a
 copy of the dac_weights deck with those sequences), so the DAC's total charge
 against C_TH grew by about as much, and the converter's codes per volt will
-fall by about 0.5%. msb_dnl has not been run again with
-the fix.
+fall by about 0.5%. C_TH was then trimmed for 1022 codes
+per volt.
+
+With the fix, the production trim in the clean-clone sign-off run of commit
+b71dfcc (msb_dnl, 2 samples a corner, the comparator extracted) gives a
+largest DNL of codes 511 and 512 of 0.024 and 0.212 LSB at tt, 0.120 and
+0.209 LSB at ss_cold and 0.113 and 0.354 LSB at ff_hot, where the first cut
+had 0.609 LSB at ff_hot. The same run's dac_weights samples print the same
+drawn capacitors as msb_dnl's. One dac_weights sample deck, ff_hot sample 2,
+stopped there with 'timestep too small' at 15 ns, so its signed figure
+(a stretch row) was not printed in that run.
