@@ -90,7 +90,7 @@ class MidScale:
         measured = [(abs(other - code), other, t) for (other, t) in self.found]
         same = sorted(item for item in measured if item[2] == temperature)
         if same:
-            distance, other, _ = same[0]
+            _, other, _ = same[0]
             centre = self.found[other, temperature][1] + (code - other) * self.trim_slope()
             return centre - T512_NEAR * VLSB, centre + T512_NEAR * VLSB, {}
         if measured:
