@@ -5,28 +5,15 @@ import sys
 
 from lift_charge.converter_session import Converter
 from lift_charge.measure import MeasurementError
-from lift_charge.msb_dnl import VLSB
+from lift_charge.msb_dnl import VLSB, transition
 from lift_charge.spice import SimulationError
 
 RESOLUTION = VLSB / 128
 BRACKET = VLSB
 
 
-def bisect(decides_high, low, high, resolution=RESOLUTION):
-    """Lowest input where decides_high turns true, within resolution."""
-    for _ in range(8):
-        if decides_high(high) and not decides_high(low):
-            break
-        low, high = low - (high - low), high + (high - low)
-    else:
-        raise MeasurementError(f"no transition between {low:.6f} and {high:.6f} V")
-    while high - low > resolution:
-        middle = 0.5 * (low + high)
-        if decides_high(middle):
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
+def bisect(decides_high, low, high):
+    return transition(decides_high, low, high, resolution=RESOLUTION)
 
 
 def transitions(converter, trim_code, temperature):

@@ -35,8 +35,8 @@ NEIGHBOUR_NEAR = (0.25, 1.75)
 WIDTH_INPUT = 0.45
 
 
-def transition(decides_high, low, high, known=None):
-    """Lowest input where decides_high turns true, within RESOLUTION.
+def transition(decides_high, low, high, known=None, resolution=RESOLUTION):
+    """Lowest input where decides_high turns true, within resolution.
 
     The bracket's ends are tried only when the bisection never moved off them,
     so a good bracket costs no extra trial. A bracket that misses is moved
@@ -52,7 +52,7 @@ def transition(decides_high, low, high, known=None):
     for _ in range(WIDENINGS):
         width = high - low
         below, above = low, high
-        while above - below > RESOLUTION:
+        while above - below > resolution:
             middle = 0.5 * (below + above)
             if decide(middle):
                 above = middle
