@@ -46,7 +46,9 @@ SINE_AMPLITUDE = 0.95 * 0.5
 ALPHA = 2
 VREF = 1.0
 VLSB = VREF / (ALPHA * 511)
-RAMP_STEP = VLSB / 16
+# At 1/16 LSB the width steps put 0.12 mV into the estimate, enough to keep
+# the worse of two codes, so the model ramps at 1/64 LSB.
+RAMP_STEP = VLSB / 64
 RAMP_HALF_SPAN = 6 * VLSB
 TRIM_STEP = 0.6e-3
 
