@@ -1,0 +1,77 @@
+"""Transfer offset at TRIM = 110000 on the transistors against the model of the same corner.
+
+The transfer offset is the midpoint of T65 and T959, two transitions that the
+last decision makes, so it moves by (1 + 1/alpha) Vos and the DAC's gain and
+mismatch cancel in it.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lift_charge import block_params
+from lift_charge.converter_session import Converter
+from lift_charge.measure import MeasurementError
+from lift_charge.model import Model, ModelError, comparator_offset
+from lift_charge.msb_dnl import VLSB, transition
+from lift_charge.spice import SimulationError
+
+TRIM_CODE = 0b110000
+CODES = (65, 959)
+RESOLUTION = VLSB / 8
+BRACKET = 0.5 * VLSB
+MODEL_SPAN = 4 * VLSB
+
+
+def model_transition(model, parameters, code, guess):
+    """Lowest input whose code reaches code, on a grid of VLSB/128 from one model run."""
+    step = VLSB / 128
+    grid = guess + np.arange(-MODEL_SPAN, MODEL_SPAN + step / 2, step)
+    codes = model.convert(parameters, [(TRIM_CODE, v) for v in grid])
+    reached = np.nonzero(codes >= code)[0]
+    if reached.size == 0 or reached[0] == 0:
+        raise ModelError(f"code {code} is not crossed within {MODEL_SPAN} V of {guess} V on the model")
+    return 0.5 * (grid[reached[0] - 1] + grid[reached[0]])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    parameters = dict(block_params.measure(folder / "blocks", rates=(250e3,))[250e3])
+
+    # The transistors' transient has no noise, so neither has the model here.
+    parameters["comparator_noise"] = 0.0
+    vos = comparator_offset(parameters, TRIM_CODE)
+    with Model(folder / "model") as model:
+        modelled = {code: model_transition(model, parameters, code, (code - 512) * VLSB + 1.5 * vos)
+                    for code in CODES}
+
+    converter = Converter(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                          float(os.environ["SIGNOFF_VDDD"]))
+    try:
+        measured = {code: transition(lambda vd, code=code: converter.code(vd, TRIM_CODE, temperature) >= code,
+                                     modelled[code] - BRACKET, modelled[code] + BRACKET, resolution=RESOLUTION)
+                    for code in CODES}
+    finally:
+        converter.close()
+
+    model_offset = 0.5 * sum(modelled.values())
+    transistor_offset = 0.5 * sum(measured.values())
+    for code in CODES:
+        print(f"model_t{code}_mv = {1e3 * modelled[code]:.4f}")
+        print(f"transistor_t{code}_mv = {1e3 * measured[code]:.4f}")
+    print(f"comparator_offset_mv = {1e3 * vos:.4f}")
+    print(f"model_offset_mv = {1e3 * model_offset:.4f}")
+    print(f"transistor_offset_mv = {1e3 * transistor_offset:.4f}")
+    print(f"offset_error_lsb = {abs(model_offset - transistor_offset) / VLSB:.4f}")
+    print(f"conversions = {converter.conversions:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, SimulationError, ModelError, KeyError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
