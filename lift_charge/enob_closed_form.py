@@ -8,15 +8,22 @@ SINE_AMPLITUDE = 0.95
 
 
 def check_arguments(offset, alpha, bits):
-    if isinstance(bits, bool) or not isinstance(bits, (int, np.integer)) or bits < 2:
-        raise ValueError(f"bits must be an integer of at least 2, not {bits!r}")
-    if not math.isfinite(alpha) or alpha <= 0:
-        raise ValueError(f"alpha must be positive and finite, not {alpha!r}")
+    check_scale(alpha, bits)
     if not math.isfinite(offset):
         raise ValueError(f"offset must be finite, not {offset!r}")
 
 
+def check_scale(alpha, bits):
+    if isinstance(bits, bool) or not isinstance(bits, (int, np.integer)) or bits < 2:
+        raise ValueError(f"bits must be an integer of at least 2, not {bits!r}")
+    if not math.isfinite(alpha) or alpha <= 0:
+        raise ValueError(f"alpha must be positive and finite, not {alpha!r}")
+
+
 def lsb(alpha, bits=10, vref=1.0):
+    check_scale(alpha, bits)
+    if not math.isfinite(vref) or vref <= 0:
+        raise ValueError(f"vref must be positive and finite, not {vref!r}")
     return vref / (alpha * (2 ** (bits - 1) - 1))
 
 
