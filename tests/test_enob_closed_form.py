@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import tomllib
 from pathlib import Path
@@ -197,3 +198,136 @@ def test_against_the_model_clipped(compiled_model):
     simulated = model_enob(compiled_model, 3.0, 16e-3, 0.0)
     assert simulated < 8.5
     assert closed.sine_enob(16e-3, 3.0) == pytest.approx(simulated, abs=0.1)
+
+
+# readers and figures of the datasheet's plot script
+
+def load_plots():
+    path = Path(__file__).parent.parent / "doc" / "plots.py"
+    spec = importlib.util.spec_from_file_location("datasheet_plots", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+plots = load_plots()
+TRIP_CODES = plots.bench_trim_codes()
+
+
+def write_trip_log(folder, corner, codes=TRIP_CODES, extra=""):
+    log = folder / "spec" / "comparator_trip" / corner / "run.log"
+    log.parent.mkdir(parents=True)
+    lines = ["comparator trip point", "Circuit: comparator_trip"]
+    lines += [f"vos_code{code}_mv = {0.6 * code - 19.0:g}" for code in codes]
+    log.write_text("\n".join(lines) + "\n" + extra)
+    return log
+
+
+def test_bench_trim_codes():
+    assert {0, 31, 32, 63} <= set(TRIP_CODES)
+    assert TRIP_CODES == sorted(TRIP_CODES)
+
+
+def test_deck_without_codes_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.control\necho nothing\n.endc\n")
+    with pytest.raises(plots.PlotError):
+        plots.bench_trim_codes(deck)
+    with pytest.raises(plots.PlotError):
+        plots.bench_trim_codes(tmp_path / "absent.sp")
+
+
+def test_trip_log_read(tmp_path):
+    log = write_trip_log(tmp_path, "tt")
+    trips = plots.read_trip_log(log, TRIP_CODES)
+    assert trips == pytest.approx([0.6 * code - 19.0 for code in TRIP_CODES])
+
+
+@pytest.mark.parametrize("extra", ["vos_code5_mv = 1.0\n", "vos_code31_mv = 2.0\n"])
+def test_trip_log_with_foreign_or_repeated_code_fails(tmp_path, extra):
+    log = write_trip_log(tmp_path, "tt", extra=extra)
+    with pytest.raises(plots.PlotError):
+        plots.read_trip_log(log, TRIP_CODES)
+
+
+@pytest.mark.parametrize("line", ["vos_code31_mv = nan", "vos_code31_mv =", "vos_code31_mv = 0,4",
+                                  "vos_code31_mv: 0.4"])
+def test_garbled_trip_log_fails(tmp_path, line):
+    log = write_trip_log(tmp_path, "tt", codes=[code for code in TRIP_CODES if code != 31], extra=line + "\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_trip_log(log, TRIP_CODES)
+
+
+def test_trip_log_missing_code_fails(tmp_path):
+    log = write_trip_log(tmp_path, "tt", codes=TRIP_CODES[:-1])
+    with pytest.raises(plots.PlotError):
+        plots.read_trip_log(log, TRIP_CODES)
+
+
+def test_trip_logs_of_three_corners(tmp_path):
+    write_trip_log(tmp_path / "a", "tt")
+    write_trip_log(tmp_path / "a", "ss_cold")
+    write_trip_log(tmp_path / "b", "ff_hot")
+    logs = plots.trip_logs([tmp_path / "a", tmp_path / "b"])
+    assert list(logs) == ["tt", "ss_cold", "ff_hot"]
+    assert logs["ff_hot"].parts[-5] == "b"
+
+
+def test_trip_logs_missing_or_repeated_corner_fails(tmp_path):
+    write_trip_log(tmp_path / "a", "tt")
+    write_trip_log(tmp_path / "a", "ss_cold")
+    with pytest.raises(plots.PlotError):
+        plots.trip_logs([tmp_path / "a"])
+    write_trip_log(tmp_path / "b", "ff_hot")
+    write_trip_log(tmp_path / "b", "tt")
+    with pytest.raises(plots.PlotError):
+        plots.trip_logs([tmp_path / "a", tmp_path / "b"])
+    with pytest.raises(plots.PlotError):
+        plots.trip_logs([tmp_path / "absent"])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_dnl_inl_of_a_ramp(sign):
+    alpha, offset = 2.0, sign * 1.5 * 2 * closed.lsb(2.0)
+    ramp = np.arange(-0.53, 0.53, closed.lsb(alpha) / 64)
+    dnl, inl = plots.dnl_inl(reference_convert(ramp, offset, alpha))
+    assert len(dnl) == 1022 and len(inl) == 1023
+    wide, missing = (511, 510) if sign > 0 else (510, 511)
+    assert dnl[wide] == pytest.approx(1.5, abs=0.05)
+    assert dnl[missing] == pytest.approx(-1.0, abs=0.05)
+    assert inl[511] == pytest.approx(-sign * 1.5, abs=0.05)
+    assert inl[-1] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dnl_inl_of_a_bad_ramp_fails():
+    ramp = reference_convert(np.linspace(-0.53, 0.53, 20000), 0.0, 2.0)
+    for codes in (ramp[:-3000], ramp[::-1], ramp[:0], np.append(ramp, 1024)):
+        with pytest.raises(plots.PlotError):
+            plots.dnl_inl(codes)
+
+
+def test_spectrum_of_a_half_scale_sine():
+    record, cycles = 4096, 1001
+    codes = np.round(512 + 256 * np.sin(2 * np.pi * cycles * np.arange(record) / record))
+    level = plots.spectrum_dbfs(codes)
+    assert level[cycles] == pytest.approx(-6.02, abs=0.05)
+    assert np.max(np.delete(level, cycles)) < -60
+    with pytest.raises(plots.PlotError):
+        plots.spectrum_dbfs([])
+
+
+def test_plot_script_rejects_missing_inputs(tmp_path):
+    with pytest.raises(SystemExit):
+        plots.main(["--only", "spectrum"])
+    with pytest.raises(SystemExit):
+        plots.main(["--only", "trim"])
+    with pytest.raises(SystemExit):
+        plots.main(["--only", "dnl", "--parameters", "x", "--trim", "64"])
+    with pytest.raises(plots.PlotError):
+        plots.main(["--only", "dnl", "--parameters", str(tmp_path / "absent.parameters"), "--out", str(tmp_path)])
+    garbled = tmp_path / "garbled.parameters"
+    garbled.write_text("vref 1.0\nvref 1.0\n")
+    with pytest.raises(plots.PlotError):
+        plots.main(["--only", "dnl", "--parameters", str(garbled), "--out", str(tmp_path)])
+    with pytest.raises(plots.PlotError):
+        plots.main(["--only", "trim", "--trip-runs", str(tmp_path / "absent"), "--out", str(tmp_path)])
