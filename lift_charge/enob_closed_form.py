@@ -1,4 +1,8 @@
-"""ENOB of a charge-sharing SAR converter against comparator offset, without simulation."""
+"""ENOB of a charge-sharing SAR converter against comparator offset, without simulation.
+
+Equation numbers are those of "Analysis of the Effect of Comparator Offset on
+the ENOB of Charge-Sharing SAR ADCs" (Rabuske and Fernandes, 2016), section II.
+"""
 
 import math
 
@@ -139,8 +143,3 @@ def report_enob(offset, alpha, bits=10, vref=1.0):
     phi = abs(msb_inl(offset, alpha, bits, vref))
     return bits - math.log(1 + 2.0 ** (3 - bits) * (4 / 9 * phi ** 3 + phi ** 2 + bits / 6 * phi), 4)
 
-
-def uniform_enob(offset, alpha, bits=10, vref=1.0):
-    """Eq. 36 of the reference report, for an input of uniform distribution."""
-    phi = abs(msb_inl(offset, alpha, bits, vref))
-    return bits - math.log(1 + 2.0 ** (2 - bits) * (4 / 9 * phi ** 3 + 3 * phi ** 2 + bits / 2 * phi), 4)
