@@ -37,10 +37,11 @@ NAMES = (
 )
 
 # sine of the ENOB rows: 2^14 points, 7809 cycles (near Nyquist, coprime with
-# the record), 95% of the 1.0 V peak-to-peak range
+# the record), 95% of the specified range of VREF/alpha at alpha = 2, so that
+# a converter whose gain is off clips or falls short as it would on a tester
 RECORD = 2 ** 14
 SINE_CYCLES = 7809
-SINE_AMPLITUDE = 0.95 * 0.5
+SINE_FRACTION = 0.95
 
 # production trim on the model
 ALPHA = 2
@@ -198,8 +199,10 @@ def convert(parameters, points, rate=None, seed=1):
         return model.convert(parameters, points, seed)
 
 
-def sine_points(parameters, trim, input_offset=0.0, amplitude=SINE_AMPLITUDE, cycles=SINE_CYCLES, record=RECORD):
+def sine_points(parameters, trim, input_offset=0.0, amplitude=None, cycles=SINE_CYCLES, record=RECORD):
     rate = parameters["sample_rate"]
+    if amplitude is None:
+        amplitude = SINE_FRACTION * parameters["vref"] / ALPHA
     frequency = cycles * rate / record
     time = np.arange(record) / rate
     phase = 2 * np.pi * frequency * time
