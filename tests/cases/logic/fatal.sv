@@ -1,0 +1,7 @@
+// prints its count, then stops with an error
+module fatal;
+    initial begin
+        $display("failures = 0");
+        $fatal(1, "stopped");
+    end
+endmodule
