@@ -6,7 +6,7 @@ CONFIG := signoff/lift_charge.toml
 COSIM := build/cosim/sar_logic_cosim.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all setup cosim cells lint convert test signoff msb-dnl crossings layout layout-rules layout-png clean
+.PHONY: all setup cosim cells lint convert test signoff msb-dnl crossings layout layout-rules layout-png logic-bench logic-flow plots clean
 
 all: cosim cells layout
 
@@ -45,6 +45,20 @@ test: setup all lint layout-rules
 
 signoff: setup all
 	$(SIGNOFF) run $(CONFIG)
+
+# logic around the model in Icarus, and the stock OpenROAD flow of sar_logic
+logic-bench: setup
+	$(PYTHON) -m lift_charge.logic_bench
+
+logic-flow:
+	$(PYTHON) flow/logic_flow.py
+
+# datasheet plots from a sign-off run: its model parameters at 250 kS/s and
+# its comparator_trip runs at the three corners
+PLOT_RUN ?= build/signoff/lift_charge
+PLOT_PARAMETERS ?= $(PLOT_RUN)/spec/model_enob/tt/model_parameters_250k.txt
+plots: setup
+	$(PYTHON) doc/plots.py --parameters $(PLOT_PARAMETERS) --trip-runs $(PLOT_RUN)
 
 # The production trim with both neighbours of its code measured, a reference
 # for the trim that CI runs. It takes one to two CPU-hours a sample and corner.
