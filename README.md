@@ -104,13 +104,15 @@ stand on that list too.
 ## Getting started
 
 The machine needs ngspice 45 with its Verilator code model (`vlnggen`),
-Verilator, g++, make, Python 3.11 with pip, the IHP SG13G2 kit under
-`$PDK_ROOT` and the sign-off command `signoff` on the path. Two commands do
+Verilator, Icarus Verilog 13, Magic, KLayout, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, g++, make, Python 3.11 with pip, the
+IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff` on the
+path. Two commands do
 everything from a fresh clone:
 
 ```
 make convert    # Python packages, the logic model, then the converter at tt: codes of eight DC inputs
-make test       # Python packages, the logic model, the lint of the RTL and the tests of the measurement code
+make test       # Python packages, the logic model, the lint of the RTL, the layout rules and the tests of the measurement code, the model, the trim and the closed form
 ```
 
 `make convert` runs the whole converter in ngspice for 57.5 µs of simulated
@@ -145,10 +147,12 @@ neighbours of the kept code, outside CI.
 | cells/ | one SPICE subcircuit a block and the top level sar_adc; track_hold, comparator and sar_adc are hand-written, and cs_dac is typed out by its generator cells/gen_cs_dac.py, committed beside it |
 | layout/ | the Magic script that draws the comparator, our own checks of two kit rules, and the script of the layout picture |
 | rtl/ | conversion control in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice decks of the blocks and of the whole converter |
-| lift_charge/ | measurement code of the benches and the command benches |
+| model/ | the real-number SystemVerilog model of the converter (eq. 2 of the reference report), one block a file, driven by the logic of rtl/ unchanged |
+| flow/ | the stock OpenROAD flow of sar_logic on the kit's standard cells, its constraints and the script that runs it |
+| benches/ | ngspice decks of the blocks and of the whole converter; the logic's testbench and reset test (benches/logic/) and the model's conversion driver (benches/model/) |
+| lift_charge/ | measurement code of the benches, the command benches, the model's Python side and the ENOB closed form |
 | trim/ | the production trim procedure |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
 | runs/ | configuration of the long runs outside CI |
 | tests/ | tests of the measurement, trim and rule-check code; planted faults under tests/faults/ |
-| doc/ | the design review table, the CPU budget, the comparator layout, the power-down breakdown, the crossing runs and notes on design failures |
+| doc/ | the datasheet and its plot script, the design review table, the CPU budget, the comparator layout, the power-down breakdown, the crossing runs and notes on design failures |
