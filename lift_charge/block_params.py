@@ -1,0 +1,444 @@
+"""Parameters of the real-number model from block runs on the transistors.
+
+Every deck holds the analog core in the order of sar_adc, so a mismatch sample
+here draws the same devices as the same sample of the whole converter. The DAC
+and the track-and-hold are run at each conversion rate, and the comparator's
+trip points and noise once, since they do not depend on the clock.
+"""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lift_charge.measure import MeasurementError, column, crossings, read_wrdata
+from lift_charge.model import CAPACITORS, TRIM_BITS, alpha_of, write_parameters
+from lift_charge.msb_dnl import transition
+from lift_charge.spice import ERROR_PATTERN, VALUE_PATTERN, Session, SimulationError, TimestepError
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+RATES = (250e3, 500e3)
+CYCLES = 16
+VREF = 1.0
+
+# sharing sequences
+# POL of capacitors 0 to 8, the decisions of an ideal converter at +0.125 V,
+# so that the residues of both inputs stay within +-0.15 V.
+POLARITY = (1, 1, 1, 1, 1, 1, 0, 0, 1)
+STEP_INPUT = 0.25
+RESIDUE_WINDOW = 10e-9
+
+# track-and-hold: 16 samples of a full-scale sine at 7/16 of the rate, after
+# one that settles, in conversions shortened to 8 clock periods
+SINE_AMPLITUDE = 0.5
+SINE_SAMPLES = 16
+SINE_FREQUENCY = 7 / 16
+SINE_LENGTH = 8
+
+# comparator
+TRIP_RESOLUTION = 10e-6
+TRIP_FIRST = (-0.03, -0.008)
+TRIP_STOP = 50e-9
+TRIP_READ = 48e-9
+TRIM_STEP_GUESS = 0.6e-3
+DECISION_CLOCK = 4e6
+FIRST_EDGE = 20e-9
+# Input of each decision of the delay run. The first sets OUTP low, and every
+# later one flips the output, so each delay is a rising OUTP or OUTN.
+OVERDRIVES = (-10e-3, 0.1e-3, -0.1e-3, 1e-3, -1e-3, 10e-3, -10e-3)
+DELAY_REFERENCE = 1e-3
+
+
+class ParameterError(MeasurementError):
+    pass
+
+
+# arithmetic
+
+def peel(zero, step, polarity=POLARITY):
+    """Capacitance and charge of each DAC capacitor, relative to C_H, from residues.
+
+    zero and step hold the residues r_0 to r_9 read before each decision of
+    two sharing sequences with the same POL, at two inputs. Capacitor 9 - i
+    joins before decision i. With S the shared capacitance and Q the signed
+    shared charge, r_i = (r_0 - Q_i) / (1 + S_i), so the input difference
+    shrinks as 1 / (1 + S_i) and gives S_i, and then Q_i = r_0 - r_i (1 + S_i).
+    """
+    zero = [float(value) for value in zero]
+    step = [float(value) for value in step]
+    if len(zero) != CAPACITORS + 1 or len(step) != CAPACITORS + 1:
+        raise ParameterError(f"expected {CAPACITORS + 1} residues of each sequence, found {len(zero)} and {len(step)}")
+    if not all(math.isfinite(value) for value in zero + step):
+        raise ParameterError("residue that is not finite")
+    difference = step[0] - zero[0]
+    if difference == 0:
+        raise ParameterError("the two held inputs are equal")
+
+    capacitances, charges = [0.0] * CAPACITORS, [0.0] * CAPACITORS
+    shared, signed = 0.0, 0.0
+    for decision in range(1, CAPACITORS + 1):
+        capacitor = CAPACITORS - decision
+        ratio = (step[decision] - zero[decision]) / difference
+        if not 0 < ratio <= 1:
+            raise ParameterError(f"residue difference before decision {decision} is {ratio:.4g} of the held one")
+        total = 1 / ratio - 1
+        total_signed = zero[0] - zero[decision] * (1 + total)
+        sign = 1 if polarity[capacitor] else -1
+        capacitances[capacitor] = total - shared
+        charges[capacitor] = sign * (total_signed - signed)
+        if capacitances[capacitor] <= 0 or charges[capacitor] <= 0:
+            raise ParameterError(f"capacitor {capacitor}: capacitance {capacitances[capacitor]:.4g}, "
+                                 f"charge {charges[capacitor]:.4g} V, both must be positive")
+        shared, signed = total, total_signed
+    return capacitances, charges
+
+
+def fit_track(vin, slope, held):
+    """Least-squares fit of the model's held value, and the rms of what is left.
+
+    held = offset + (1 + gain_error) vin + cubic vin^3 - (delay + delay_square vin^2) slope
+    """
+    vin, slope, held = (np.asarray(values, dtype=float) for values in (vin, slope, held))
+    if not (vin.shape == slope.shape == held.shape) or vin.ndim != 1:
+        raise ParameterError("track-and-hold samples of unequal length")
+    if len(vin) < 8:
+        raise ParameterError(f"{len(vin)} track-and-hold samples, at least 8 needed")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(slope)) and np.all(np.isfinite(held))):
+        raise ParameterError("track-and-hold sample that is not finite")
+    basis = np.column_stack([np.ones_like(vin), vin, vin ** 3, -slope, -vin ** 2 * slope])
+    scale = np.max(np.abs(basis), axis=0)
+    if np.any(scale == 0) or np.linalg.matrix_rank(basis / scale) < basis.shape[1]:
+        raise ParameterError("track-and-hold samples do not separate the five terms")
+    solution, *_ = np.linalg.lstsq(basis / scale, held - vin, rcond=None)
+    solution = solution / scale
+    residual = held - vin - basis @ solution
+    names = ("track_offset", "track_gain_error", "track_cubic", "track_delay", "track_delay_square")
+    return dict(zip(names, (float(value) for value in solution))), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def fit_delay(overdrives, delays):
+    """delay = comparator_delay + comparator_regeneration ln(1 mV / |v|), by least squares."""
+    overdrives = np.abs(np.asarray(overdrives, dtype=float))
+    delays = np.asarray(delays, dtype=float)
+    if overdrives.shape != delays.shape or overdrives.ndim != 1:
+        raise ParameterError("overdrives and delays of unequal length")
+    if not (np.all(np.isfinite(delays)) and np.all(delays > 0) and np.all(overdrives > 0)):
+        raise ParameterError("decision delays and overdrives must be positive")
+    logarithm = np.log(DELAY_REFERENCE / overdrives)
+    if len(np.unique(logarithm)) < 2:
+        raise ParameterError("decision delays at fewer than two overdrives")
+    slope, intercept = np.polyfit(logarithm, delays, 1)
+    return float(intercept), float(slope)
+
+
+def window_mean(time, value, start, stop):
+    """Mean of a waveform over a window, by the trapezoid rule on its own points."""
+    if start < time[0] or stop > time[-1]:
+        raise ParameterError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(grid, time, value)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def residues(time, vpn, period, conversion):
+    """V_PN just before each of the ten decision clock edges of one conversion."""
+    start = conversion * CYCLES * period
+    edges = [start + (4.5 + decision) * period for decision in range(CAPACITORS + 1)]
+    return [window_mean(time, vpn, edge - RESIDUE_WINDOW, edge) for edge in edges]
+
+
+def rising_after(time, value, level, start, stop):
+    moments = [moment for moment in crossings(time, value, level) if start <= moment <= stop]
+    if not moments:
+        raise ParameterError(f"no decision between {start:.4g} and {stop:.4g} s")
+    return moments[0]
+
+
+def decision_delays(time, outp, outn, level, period, overdrives=OVERDRIVES):
+    """Delay of every decision after the first, from the nominal clock edge."""
+    delays = []
+    for index, overdrive in enumerate(overdrives[1:], start=1):
+        edge = FIRST_EDGE + index * period
+        output = outp if overdrive > 0 else outn
+        delays.append(rising_after(time, output, level, edge, edge + period / 2) - edge)
+    return delays
+
+
+def values_of(lines, names):
+    """The named 'name = number' values among ngspice's lines; any error line fails."""
+    found = {}
+    for line in lines:
+        if ERROR_PATTERN.search(line):
+            raise SimulationError(line.strip())
+        match = VALUE_PATTERN.match(line.split("->")[-1])
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"ngspice printed no {', '.join(missing)}")
+    for name in names:
+        if not math.isfinite(found[name]):
+            raise SimulationError(f"{name} = {found[name]} is not finite")
+    return found
+
+
+# runs
+
+class Trials:
+    """Single comparator decisions from reset, for the trip searches.
+
+    The input and the trim code are moved with alter, which needs no reset.
+    """
+
+    def __init__(self, session, supply):
+        self.session = session
+        self.supply = supply
+        self.count = 0
+        self.retries = 0
+
+    def set_input(self, vd):
+        self.session.run(f"alter vtripp dc={vd / 2:.9g}\nalter vtripn dc={-vd / 2:.9g}")
+
+    def set_code(self, code):
+        self.session.run("\n".join(f"alter vtrim{bit} dc={self.supply * (code >> bit & 1):g}"
+                                   for bit in range(TRIM_BITS)))
+
+    def decides_high(self, vd, code):
+        self.set_input(vd)
+        self.set_code(code)
+        self.count += 1
+        try:
+            self.session.run(f"tran 1n {TRIP_STOP:g}")
+        except TimestepError:
+            self.retries += 1
+            self.session.run(f"tran 0.1n {TRIP_STOP:g} 0 0.1n")
+        levels = self.session.values(f"meas tran outp_end find v(outp) at={TRIP_READ:g}\n"
+                                     f"meas tran outn_end find v(outn) at={TRIP_READ:g}")
+        if "outp_end" not in levels or "outn_end" not in levels:
+            raise SimulationError(f"no comparator output at vd={vd:.6g} code={code}")
+        outp, outn = levels["outp_end"], levels["outn_end"]
+        if (outp > self.supply / 2) == (outn > self.supply / 2):
+            raise SimulationError(f"no decision at vd={vd:.6g} code={code}: OUTP {outp:.3f} V, OUTN {outn:.3f} V")
+        return outp > self.supply / 2
+
+
+def compose(title, template, header, netlist):
+    stdcells = Path(os.environ["PDK_ROOT"]) / STDCELLS
+    core = (ROOT / "benches/model_core.sp").read_text()
+    stimulus = (ROOT / "benches" / template).read_text()
+    return f"{title}\n.include {header}\n.include {netlist}\n.include {stdcells}\n{core}\n{stimulus}\n.end\n"
+
+
+class Blocks:
+    def __init__(self, folder, header, netlist, supply):
+        self.folder = Path(folder)
+        self.header, self.netlist = header, netlist
+        self.supply = supply
+        self.figures = {}
+
+    def deck(self, name, title, template):
+        path = self.folder / f"{name}.sp"
+        path.write_text(compose(title, template, self.header, self.netlist))
+        return path
+
+    def transient(self, session, stop, step):
+        try:
+            session.run(f"tran 1n {stop:.6g} 0 {step:g}")
+        except TimestepError:
+            # The kit's models now and then stall on an edge. The same run
+            # with a finer maximum step goes through.
+            session.run(f"tran 1n {stop:.6g} 0 {step / 4:g}")
+
+    def record(self, session, name, vectors):
+        path = self.folder / f"{name}.txt"
+        session.run(f"wrdata {path} {vectors}")
+        return read_wrdata(path)
+
+    def sharing(self, rates):
+        """DAC capacitances and charges and the track-and-hold fit at each rate."""
+        found = {}
+        deck = self.deck("model_sharing", "model parameters: sharing sequences and held sine", "model_sharing.sp")
+        with Session(deck, self.folder / "model_sharing.log") as session:
+            session.run("set noaskquit\nset wr_singlescale\nset wr_vecnames")
+            polarity = "\n".join(f"alterparam pol_{k}={bit}" for k, bit in enumerate(POLARITY))
+            for rate in rates:
+                period = 1 / (CYCLES * rate)
+                session.run(f"alterparam tclk={period:.9g}\n{polarity}\nalterparam vstep={STEP_INPUT}\n"
+                            f"alterparam length={CYCLES}\nalterparam amp=0\nalterparam dac_on=1\n"
+                            "alterparam short_on=0\nreset")
+                self.transient(session, 2 * CYCLES * period, 20e-9)
+                columns = self.record(session, f"sharing_{rate / 1e3:g}k", "v(P) v(N)")
+                time, vpn = column(columns, "time"), column(columns, "p") - column(columns, "n")
+                zero, step = residues(time, vpn, period, 0), residues(time, vpn, period, 1)
+                capacitances, charges = peel(zero, step)
+
+                frequency = rate * SINE_FREQUENCY
+                session.run(f"alterparam vstep=0\nalterparam amp={SINE_AMPLITUDE}\nalterparam fin={frequency:.9g}\n"
+                            f"alterparam length={SINE_LENGTH}\nalterparam dac_on=0\nalterparam short_on=1\nreset")
+                self.transient(session, (SINE_SAMPLES + 1) * SINE_LENGTH * period, 20e-9)
+                columns = self.record(session, f"held_{rate / 1e3:g}k", "v(P) v(N)")
+                time, vpn = column(columns, "time"), column(columns, "p") - column(columns, "n")
+                samples = range(1, SINE_SAMPLES + 1)
+                moments = np.array([(SINE_LENGTH * sample + 4) * period for sample in samples])
+                held = [window_mean(time, vpn, moment + period / 2 - RESIDUE_WINDOW, moment + period / 2)
+                        for moment in moments]
+                omega = 2 * math.pi * frequency
+                vin = SINE_AMPLITUDE * np.sin(omega * moments)
+                slope = SINE_AMPLITUDE * omega * np.cos(omega * moments)
+                track, residual = fit_track(vin, slope, held)
+                found[rate] = (capacitances, charges, track, residual)
+
+            drawn = session.values("let c8_unit0_ff = @c.xdac.xc8_0.c1[capacitance] * 1e15\n"
+                                   "let c0_ff = @c.xdac.xc0_0.c1[capacitance] * 1e15\nprint c8_unit0_ff c0_ff")
+            for name in ("c8_unit0_ff", "c0_ff"):
+                if name not in drawn:
+                    raise SimulationError(f"no value of {name}")
+                self.figures[name] = drawn[name]
+        return found
+
+    def comparator(self, rates):
+        """Trip point at TRIM = 0, the step of each trim bit and the delay fit at each rate."""
+        deck = self.deck("model_comparator", "model parameters: comparator trip points and delays",
+                         "model_comparator.sp")
+        with Session(deck, self.folder / "model_comparator.log") as session:
+            session.run("set noaskquit\nset wr_singlescale\nset wr_vecnames")
+            session.run(f"alterparam tclk={1 / DECISION_CLOCK:.9g}")
+            trials = Trials(session, self.supply)
+
+            def trip(code, low, high):
+                return transition(lambda vd: trials.decides_high(vd, code), low, high, resolution=TRIP_RESOLUTION)
+
+            offset = trip(0, *TRIP_FIRST)
+            steps = []
+            for bit in range(TRIM_BITS):
+                unit = sum(steps) / (2 ** bit - 1) if steps else TRIM_STEP_GUESS
+                guess = offset + unit * 2 ** bit
+                half_width = 0.25e-3 + 0.05 * abs(unit) * 2 ** bit
+                steps.append(trip(2 ** bit, guess - half_width, guess + half_width) - offset)
+            self.figures["trip_trials"] = trials.count
+            self.figures["retried_trials"] = trials.retries
+
+            delays = {}
+            neutral = offset + steps[TRIM_BITS - 1]
+            levels = "\n".join(f"alterparam d{index}={level:.9g}" for index, level in enumerate(OVERDRIVES, start=1))
+            for rate in rates:
+                period = 1 / (CYCLES * rate)
+                session.run(f"alterparam tclk={period:.9g}\n{levels}\nreset")
+                trials.set_input(neutral)
+                trials.set_code(2 ** (TRIM_BITS - 1))
+                stop = FIRST_EDGE + (len(OVERDRIVES) - 0.5) * period
+                self.transient(session, stop, 0.2e-9)
+                columns = self.record(session, f"delay_{rate / 1e3:g}k", "v(OUTP) v(OUTN)")
+                measured = decision_delays(column(columns, "time"), column(columns, "outp"),
+                                           column(columns, "outn"), self.supply / 2, period)
+                delays[rate] = (measured, fit_delay(OVERDRIVES[1:], measured))
+        return offset, steps, delays
+
+    def noise(self):
+        deck = self.deck("model_noise", "model parameters: comparator noise", "model_noise.sp")
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
+        (self.folder / "model_noise.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise SimulationError(f"ngspice exited with {result.returncode} on the noise deck")
+        found = values_of(result.stdout.splitlines(), ["input_noise_mv", "integration_ns"])
+        self.figures["integration_ns"] = found["integration_ns"]
+        return found["input_noise_mv"] * 1e-3
+
+
+def measure_blocks(folder, rates=RATES, header=None, netlist=None, supply=None):
+    """Block runs at the corner and sample of the signoff environment: the
+    parameters at each rate, and the figures that go with them."""
+    rates = tuple(float(rate) for rate in rates)
+    if not rates or any(rate <= 0 for rate in rates):
+        raise ParameterError(f"conversion rates {rates} must be positive")
+    environment = os.environ
+    blocks = Blocks(folder,
+                    header or environment["SIGNOFF_HEADER"],
+                    netlist or environment["SIGNOFF_NETLIST"],
+                    float(supply if supply is not None else environment["SIGNOFF_VDDD"]))
+    sharing = blocks.sharing(rates)
+    offset, steps, delays = blocks.comparator(rates)
+    noise = blocks.noise()
+
+    parameters, figures = {}, dict(blocks.figures)
+    figures["comparator_offset_mv"] = 1e3 * offset
+    for bit, step in enumerate(steps):
+        figures[f"trim_step_{bit}_mv"] = 1e3 * step
+    figures["comparator_noise_mv"] = 1e3 * noise
+    for rate in rates:
+        capacitances, charges, track, residual = sharing[rate]
+        measured, (delay, regeneration) = delays[rate]
+        values = {"vref": VREF, "sample_rate": rate}
+        for k in range(CAPACITORS):
+            values[f"dac_capacitance_{k}"] = capacitances[k]
+            values[f"dac_charge_{k}"] = charges[k]
+        values.update(track)
+        values["comparator_offset"] = offset
+        for bit, step in enumerate(steps):
+            values[f"comparator_trim_step_{bit}"] = step
+        values.update(comparator_noise=noise, comparator_delay=delay, comparator_regeneration=regeneration)
+        parameters[rate] = values
+
+        tag = f"{rate / 1e3:g}k"
+        figures[f"alpha_effective_{tag}"] = alpha_of(values)
+        figures[f"c0_lsb_{tag}"] = capacitances[0] * alpha_of(values) * 511
+        figures[f"charge_per_capacitance_{tag}_v"] = sum(charges) / sum(capacitances)
+        figures[f"track_offset_{tag}_mv"] = 1e3 * track["track_offset"]
+        figures[f"track_gain_error_{tag}_pct"] = 100 * track["track_gain_error"]
+        figures[f"track_cubic_{tag}"] = track["track_cubic"]
+        figures[f"track_delay_{tag}_ns"] = 1e9 * track["track_delay"]
+        figures[f"track_delay_square_{tag}_ns"] = 1e9 * track["track_delay_square"]
+        figures[f"track_fit_residual_{tag}_mv"] = 1e3 * residual
+        for overdrive, value in zip(OVERDRIVES[1:], measured):
+            figures[f"decision_{tag}_{'+' if overdrive > 0 else '-'}{1e3 * abs(overdrive):g}mv_ns"] = 1e9 * value
+        figures[f"comparator_delay_{tag}_ns"] = 1e9 * delay
+        figures[f"comparator_regeneration_{tag}_ns"] = 1e9 * regeneration
+    return parameters, figures
+
+
+def measure(folder, rates=RATES, **settings):
+    """Parameters of the model at each rate, {rate: {name: value}}."""
+    return measure_blocks(folder, rates, **settings)[0]
+
+
+def write(parameters, path, heading=None):
+    write_parameters(parameters, path, heading)
+
+
+def file_name(rate):
+    return f"parameters_{rate / 1e3:g}k.txt"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", help="folder of the parameter files (default: the run folder)")
+    parser.add_argument("--rate", type=float, action="append", help="conversion rate in S/s (default: both)")
+    options = parser.parse_args(arguments)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        out = Path(options.out) if options.out else folder
+        out.mkdir(parents=True, exist_ok=True)
+        rates = tuple(options.rate) if options.rate else RATES
+        parameters, figures = measure_blocks(folder, rates)
+        corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
+        seed = os.environ.get("SIGNOFF_SEED", "none")
+        for rate, values in parameters.items():
+            write(values, out / file_name(rate),
+                  f"block runs at {corner}, seed {seed}, {rate / 1e3:g} kS/s")
+    except (SimulationError, MeasurementError, KeyError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
