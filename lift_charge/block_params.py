@@ -428,7 +428,7 @@ def main(arguments=None):
         rates = tuple(options.rate) if options.rate else RATES
         parameters, figures = measure_blocks(folder, rates)
         corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
-        seed = os.environ.get("SIGNOFF_SEED", "none")
+        seed = os.environ.get("SIGNOFF_SEED") or "none"
         for rate, values in parameters.items():
             write(values, out / file_name(rate),
                   f"block runs at {corner}, seed {seed}, {rate / 1e3:g} kS/s")
