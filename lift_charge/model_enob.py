@@ -16,6 +16,7 @@ RATES = {"250k": 250e3, "500k": 500e3}
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    (folder / "blocks").mkdir(exist_ok=True)
     measured = block_params.measure(folder / "blocks", rates=tuple(RATES.values()))
     parameters = {name: measured[rate] for name, rate in RATES.items()}
     for name, values in parameters.items():

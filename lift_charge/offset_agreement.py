@@ -39,6 +39,7 @@ def model_transition(model, parameters, code, guess):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
+    (folder / "blocks").mkdir(exist_ok=True)
     parameters = dict(block_params.measure(folder / "blocks", rates=(250e3,))[250e3])
 
     # The transistors' transient has no noise, so neither has the model here.
