@@ -119,7 +119,144 @@ estimate from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in a transient. Rows with samples are fixed-seed mismatch
 runs, and the figure given is the worst sample.
 
-RESULTS_TABLE
+Figures marked CI come from the sign-off run of ``.ci/run`` in a clean clone
+of commit b71dfcc. Figures marked sim come from ``signoff sim
+signoff/lift_charge.toml BENCH --corner CORNER`` on the commit that added
+the model, with three samples at tt and none at the other corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ (tt)
+     - Max
+     - Specification
+     - Source
+     - Bench, run
+   * - Resolution
+     -
+     - 10 bit
+     -
+     -
+     -
+     -
+   * - ENOB, 95% full-scale sine near Nyquist, 250 kS/s, 2^14-point FFT, after trim
+     - 9.647 bit
+     - 9.811 bit
+     - 9.854 bit
+     - ≥ 8.8 bit
+     - model
+     - model_enob, sim
+   * - ENOB as above at 500 kS/s (stretch)
+     - 9.235 bit
+     - 9.814 bit
+     - 9.855 bit
+     - ≥ 8.8 bit
+     - model
+     - model_enob, sim
+   * - Largest distance of 8 DC codes from the best-fit line
+     - 0.393 LSB
+     - 0.393 LSB
+     - 0.429 LSB
+     - ≤ 2 LSB
+     - transistors
+     - dc_linearity, CI
+   * - Gain
+     - 1016.7 codes/V
+     - 1021.4 codes/V
+     - 1023.9 codes/V
+     - 1022 ± 1%
+     - transistors
+     - dc_linearity, CI
+   * - DNL of codes 511 and 512 after the production trim, 2 samples
+     - 0.024 LSB
+     - 0.212 LSB
+     - 0.354 LSB
+     - ≤ 0.5 LSB
+     - transistors
+     - msb_dnl, CI
+   * - Comparator offset after trim, 8 samples
+     -
+     - 0.27 mV
+     - 0.27 mV
+     - ≤ 0.5 mV
+     - transistors
+     - comparator_trim, CI
+   * - Trim range each way, 8 samples
+     - 15.2 mV
+     - 17.8 mV
+     - 20.1 mV
+     - ≥ 15 mV
+     - transistors
+     - comparator_trim, CI
+   * - Largest trim step
+     - 0.527 mV
+     - 0.596 mV
+     - 0.693 mV
+     - ≤ 0.7 mV (own row)
+     - transistors
+     - comparator_trip, CI
+   * - Comparator input-referred noise, estimate from .noise
+     - 0.040 mV rms
+     - 0.052 mV rms
+     - 0.070 mV rms
+     - ≤ 0.3 mV rms
+     - transistors
+     - comparator_noise, CI
+   * - Comparator decision at 0.1 mV overdrive
+     - 9.6 ns
+     - 12.0 ns
+     - 17.2 ns
+     - ≤ 20 ns (own row)
+     - transistors
+     - comparator_trip, CI
+   * - Sampled error of a near-Nyquist full-scale sine
+     - 0.008 LSB rms
+     - 0.008 LSB rms
+     - 0.136 LSB rms
+     - ≤ 0.3 LSB rms (own row)
+     - transistors
+     - track_hold_sine, CI
+   * - First valid code after PD falls
+     - 1.069 periods
+     - 1.069 periods
+     - 1.069 periods
+     - ≤ 2 periods
+     - transistors
+     - wake, CI
+   * - VDDA plus VREF current at 250 kS/s
+     -
+     - 4.61 µA
+     -
+     - ≤ 10 µA
+     - transistors
+     - supply_current (tt only), CI
+   * - Power-down current (stretch)
+     -
+     -
+     - 199 nA
+     - ≤ 100 nA, not met
+     - transistors
+     - powerdown (ff_hot only), CI
+   * - Logic checks failed in its testbench, outputs unknown after reset
+     -
+     - 0, 0
+     -
+     - 0, 0
+     - logic in Icarus
+     - logic_bench, sim
+   * - Logic after the OpenROAD flow at 8 MHz with a 5% derate: route violations, worst setup and hold slack over the slow and fast corners
+     -
+     - 0, 11.63 ns, 0.123 ns
+     -
+     - 0, ≥ 0, ≥ 0
+     - routed logic
+     - logic_flow, sim
+
+The comparator's offset before trim has a sigma of 0.95 mV over 8 samples,
+well inside the trim range. The offset at the corner with the code trimmed
+at 27 C stays under 0.49 mV (comparator_trim, CI).
 
 Production trim
 ---------------
@@ -151,9 +288,56 @@ transistors (msb_dnl) and on the model (model_enob).
 Plots
 -----
 
-PLOTS_SECTION
+The plots are made by doc/plots.py (``make plots`` after a sign-off run).
+Each one names its source below.
+
+.. figure:: spectrum_250k.png
+
+   Spectrum of the model at 250 kS/s, 2^14 points, with the parameters of
+   the block runs at tt (sample 1) and the code of the model's production
+   trim.
+
+.. figure:: dnl_inl.png
+
+   DNL and INL over all codes from a slow ramp on the model, same parameters.
+
+.. figure:: enob_vs_offset.png
+
+   ENOB against comparator offset at α = 2, from the closed form
+   (lift_charge/enob_closed_form.py) beside the model's FFT ENOB with ideal
+   blocks and no noise. An untrimmed offset of 16 mV costs about 0.9 bit.
+
+.. figure:: trim_offset.png
+
+   Comparator offset against TRIM at tt, ss_cold and ff_hot on the
+   transistors (comparator_trip).
+
+.. figure:: comparator_layout.png
+
+   Layout of the comparator and its trim banks (layout/comparator.tcl).
 
 Known limits
 ------------
 
-LIMITS_SECTION
+The power-down current is 199 nA at ff_hot, against a stretch goal of 100 nA.
+Most of it is leakage of the DAC's switch drivers.
+
+The comparator's noise in the model is an estimate from .noise at the latch's
+balanced point, integrated over its integration window, and not a
+simulation of the clocked circuit.
+
+Runs at the crossings of the operating range (doc/crossings.rst) found three
+cases outside the sign-off corners that miss a row:
+
+* fast transistors at 85 C and 1.08 V: the MSB is 0.49 LSB heavy, because the
+  waiting capacitors' top-plate switches leak,
+* slow transistors with fast passives at -20 C: the trim range is 14.1 mV
+  each way against 15 mV,
+* fast transistors with slow passives at 85 C: the largest trim step is
+  0.732 mV against 0.7 mV.
+
+The flow does not time CLKC, the gated comparator clock (CLK AND the decision
+enable), because no clock-gating check is inferred on its gate. The enable
+comes from a register on the falling CLK edge, so it changes only while CLK is
+low, but no check in the logic testbench or the flow confirms that it stays
+glitch-free.
