@@ -1,0 +1,227 @@
+import math
+
+import numpy as np
+import pytest
+
+from lift_charge import block_params
+from lift_charge.block_params import (
+    OVERDRIVES, POLARITY, ParameterError, decision_delays, fit_delay, fit_track, peel, residues, values_of,
+    window_mean,
+)
+from lift_charge.spice import SimulationError
+
+# unequal weights with a light MSB and a heavy C0, relative to C_H
+CAPACITANCES = [0.00104, 0.00197, 0.00392, 0.00790, 0.01571, 0.03152, 0.06288, 0.12590, 0.25050]
+CHARGES = [0.00103, 0.00199, 0.00394, 0.00786, 0.01577, 0.03147, 0.06295, 0.12581, 0.25110]
+
+
+def sequence(held, capacitances=CAPACITANCES, charges=CHARGES, polarity=POLARITY):
+    """Residues r_0 to r_9 by eq. 2, capacitor 8 first."""
+    values = [held]
+    shared, signed = 0.0, 0.0
+    for capacitor in range(8, -1, -1):
+        shared += capacitances[capacitor]
+        signed += (1 if polarity[capacitor] else -1) * charges[capacitor]
+        values.append((held - signed) / (1 + shared))
+    return values
+
+
+def test_peel_known_weights():
+    capacitances, charges = peel(sequence(0.0012), sequence(0.2511))
+    assert capacitances == pytest.approx(CAPACITANCES, rel=1e-9)
+    assert charges == pytest.approx(CHARGES, rel=1e-9)
+
+
+def test_peel_inputs_in_either_order():
+    forward = peel(sequence(-0.003), sequence(0.26))
+    backward = peel(sequence(0.26), sequence(-0.003))
+    assert forward[0] == pytest.approx(backward[0], rel=1e-9)
+    assert forward[1] == pytest.approx(backward[1], rel=1e-9)
+    assert forward[1] == pytest.approx(CHARGES, rel=1e-9)
+
+
+def test_peel_catches_doubled_hold_capacitance():
+    # Halved ratios, as with C_H twice as large, must not read as the same weights.
+    doubled = peel(sequence(0.0, [c / 2 for c in CAPACITANCES], [q / 2 for q in CHARGES]),
+                   sequence(0.25, [c / 2 for c in CAPACITANCES], [q / 2 for q in CHARGES]))
+    assert doubled[0][8] == pytest.approx(CAPACITANCES[8] / 2, rel=1e-9)
+    assert doubled[1][8] == pytest.approx(CHARGES[8] / 2, rel=1e-9)
+
+
+def test_peel_swapped_polarity_fails():
+    wrong = list(POLARITY)
+    wrong[7] = 1 - wrong[7]
+    with pytest.raises(ParameterError, match="capacitor 7"):
+        peel(sequence(0.0), sequence(0.25), polarity=wrong)
+
+
+@pytest.mark.parametrize("zero, step", [
+    (sequence(0.1), sequence(0.1)),
+    (sequence(0.0)[:9], sequence(0.25)),
+    (sequence(0.0)[:5] + [math.nan] + sequence(0.0)[6:], sequence(0.25)),
+])
+def test_peel_bad_residues_fail(zero, step):
+    with pytest.raises(ParameterError):
+        peel(zero, step)
+
+
+def test_peel_growing_difference_fails():
+    # a residue difference larger than the held one needs a negative capacitance
+    step = sequence(0.25)
+    step[3] = sequence(0.0)[3] + 0.3
+    with pytest.raises(ParameterError, match="decision 3"):
+        peel(sequence(0.0), step)
+
+
+def sine_samples(count=16, amplitude=0.5, rate=250e3):
+    period = 1 / (16 * rate)
+    frequency = rate * 7 / 16
+    moments = (8 * np.arange(1, count + 1) + 4) * period
+    omega = 2 * math.pi * frequency
+    return amplitude * np.sin(omega * moments), amplitude * omega * np.cos(omega * moments)
+
+
+TRACK = {"track_offset": 0.4e-3, "track_gain_error": -0.006, "track_cubic": 0.012,
+         "track_delay": 3.1e-9, "track_delay_square": -0.8e-9}
+
+
+def held_by_model(vin, slope, track=TRACK):
+    return (track["track_offset"] + (1 + track["track_gain_error"]) * vin + track["track_cubic"] * vin ** 3
+            - (track["track_delay"] + track["track_delay_square"] * vin ** 2) * slope)
+
+
+def test_track_fit_known_coefficients():
+    vin, slope = sine_samples()
+    fitted, residual = fit_track(vin, slope, held_by_model(vin, slope))
+    for name, value in TRACK.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6, abs=1e-15), name
+    assert residual < 1e-12
+
+
+def test_track_fit_sign_of_delay():
+    vin, slope = sine_samples()
+    late = dict(TRACK, track_delay=-TRACK["track_delay"])
+    fitted, _ = fit_track(vin, slope, held_by_model(vin, slope, late))
+    assert fitted["track_delay"] == pytest.approx(-3.1e-9, rel=1e-6)
+
+
+def test_track_fit_residual_of_second_harmonic():
+    vin, slope = sine_samples()
+    extra = 1e-4 * (2 * (vin / 0.5) ** 2 - 1)
+    _, residual = fit_track(vin, slope, held_by_model(vin, slope) + extra)
+    assert residual == pytest.approx(1e-4 / math.sqrt(2), rel=0.05)
+
+
+def test_track_fit_too_few_or_degenerate_samples_fail():
+    vin, slope = sine_samples(count=6)
+    with pytest.raises(ParameterError):
+        fit_track(vin, slope, held_by_model(vin, slope))
+    constant = np.full(16, 0.2)
+    with pytest.raises(ParameterError):
+        fit_track(constant, np.zeros(16), constant)
+    vin, slope = sine_samples()
+    held = held_by_model(vin, slope)
+    held[4] = math.nan
+    with pytest.raises(ParameterError):
+        fit_track(vin, slope, held)
+
+
+def test_delay_fit_known_coefficients():
+    overdrives = np.array(OVERDRIVES[1:])
+    delays = 11.3e-9 + 0.42e-9 * np.log(1e-3 / np.abs(overdrives))
+    delay, regeneration = fit_delay(overdrives, delays)
+    assert delay == pytest.approx(11.3e-9, rel=1e-9)
+    assert regeneration == pytest.approx(0.42e-9, rel=1e-9)
+
+
+def test_delay_fit_bad_input_fails():
+    with pytest.raises(ParameterError):
+        fit_delay([1e-3, -1e-3], [11e-9, 11e-9])
+    with pytest.raises(ParameterError):
+        fit_delay([1e-4, 1e-3], [12e-9, -11e-9])
+    with pytest.raises(ParameterError):
+        fit_delay([1e-4, 1e-3, 1e-2], [12e-9, 11e-9])
+
+
+def test_window_mean_and_residues():
+    period = 250e-9
+    time = np.linspace(0, 2 * 16 * period, 20001)
+    vpn = 0.1 + 0.02 * np.floor(time / period)
+    found = residues(time, vpn, period, 1)
+    # held flat within each period, so each window reads its period's level
+    expected = [0.1 + 0.02 * (16 + 4 + decision) for decision in range(10)]
+    assert found == pytest.approx(expected, abs=1e-4)
+    ramp = window_mean(time, 2 * time, 1e-6, 2e-6)
+    assert ramp == pytest.approx(3e-6, rel=1e-9)
+    with pytest.raises(ParameterError):
+        window_mean(time, vpn, time[-1] - 1e-9, time[-1] + 1e-9)
+
+
+def outputs(delays, period=250e-9, supply=1.2, points=40001):
+    """OUTP and OUTN of a decision train that alternates as OVERDRIVES does."""
+    time = np.linspace(0, 20e-9 + 7 * period, points)
+    outp, outn = np.zeros_like(time), np.full_like(time, supply)
+    high = False
+    for index, overdrive in enumerate(OVERDRIVES):
+        moment = 20e-9 + index * period + (delays[index - 1] if index else 5e-9)
+        after = time >= moment
+        high = overdrive > 0
+        outp[after] = supply if high else 0.0
+        outn[after] = 0.0 if high else supply
+    return time, outp, outn
+
+
+def test_decision_delays_both_outputs():
+    delays = [12.5e-9, 12.1e-9, 11.6e-9, 11.2e-9, 10.6e-9, 10.1e-9]
+    time, outp, outn = outputs(delays)
+    found = decision_delays(time, outp, outn, 0.6, 250e-9)
+    assert found == pytest.approx(delays, abs=0.05e-9)
+
+
+def test_decision_missing_fails():
+    delays = [12.5e-9, 12.1e-9, 200e-9, 11.2e-9, 10.6e-9, 10.1e-9]
+    time, outp, outn = outputs(delays)
+    with pytest.raises(ParameterError):
+        decision_delays(time, outp, outn, 0.6, 250e-9)
+
+
+def test_values_of_reads_and_fails():
+    lines = ["latch_vth_v = 0.41", "integration_ns = 5.1", "input_noise_mv = 0.0522"]
+    found = values_of(lines, ["input_noise_mv", "integration_ns"])
+    assert found["input_noise_mv"] == pytest.approx(0.0522)
+    with pytest.raises(SimulationError):
+        values_of(lines[:2] + ["operating point off by 0.02 V in the tail"], ["input_noise_mv"])
+    with pytest.raises(SimulationError):
+        values_of(["input_noise_mv = 0.0522 mV"], ["input_noise_mv"])
+    with pytest.raises(SimulationError):
+        values_of(["input_noise_mv = nan"], ["input_noise_mv"])
+    with pytest.raises(SimulationError):
+        values_of(lines + ["Error: no such vector xcmp.dip"], ["input_noise_mv"])
+
+
+def test_noise_run_that_fails(tmp_path, monkeypatch):
+    class Finished:
+        returncode = 1
+        stdout = "input_noise_mv = 0.05\n"
+        stderr = "ngspice stopped\n"
+
+    monkeypatch.setattr(block_params, "compose", lambda *arguments: "deck\n")
+    monkeypatch.setattr(block_params.subprocess, "run", lambda *arguments, **options: Finished())
+    blocks = block_params.Blocks(tmp_path, "header", "netlist", 1.2)
+    with pytest.raises(SimulationError):
+        blocks.noise()
+
+
+def test_main_without_ngspice_fails(tmp_path, monkeypatch, capsys):
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                        "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDDD": "1.2",
+                        "PDK_ROOT": str(tmp_path), "PATH": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+    assert block_params.main(["--out", str(tmp_path / "out")]) == 1
+    assert "error" in capsys.readouterr().err
+    assert not list((tmp_path / "out").glob("parameters_*.txt"))
+
+
+def test_main_without_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert block_params.main([]) == 1
