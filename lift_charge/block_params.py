@@ -1,9 +1,10 @@
 """Parameters of the real-number model from block runs on the transistors.
 
 Every deck holds the analog core in the order of sar_adc, so a mismatch sample
-here draws the same devices as the same sample of the whole converter. The DAC
-and the track-and-hold are run at each conversion rate, and the comparator's
-trip points and noise once, since they do not depend on the clock.
+here draws the same devices as the same sample of the whole converter. The DAC,
+the track-and-hold and the comparator's delay are run at each conversion rate,
+and the comparator's trip points and noise once, since they do not depend on
+the clock.
 """
 
 import argparse
