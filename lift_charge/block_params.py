@@ -321,8 +321,9 @@ class Blocks:
             for bit in range(TRIM_BITS):
                 unit = sum(steps) / (2 ** bit - 1) if steps else TRIM_STEP_GUESS
                 guess = offset + unit * 2 ** bit
-                # A bracket that misses is widened, so a tight one costs only when it misses.
-                half_width = 0.15e-3 + 0.01 * abs(unit) * 2 ** bit
+                # The carry into bit 5 was 0.5 mV off the binary guess at tt, and a bracket
+                # that misses costs about 8 more trials, so the brackets grow with the bit.
+                half_width = 0.15e-3 + 0.03 * abs(unit) * 2 ** bit
                 steps.append(trip(2 ** bit, guess - half_width, guess + half_width) - offset)
             self.figures["trip_trials"] = trials.count
             self.figures["retried_trials"] = trials.retries
