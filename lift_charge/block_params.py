@@ -400,7 +400,8 @@ def measure_blocks(folder, rates=RATES, header=None, netlist=None, supply=None):
         figures[f"track_delay_square_{tag}_ns"] = 1e9 * track["track_delay_square"]
         figures[f"track_fit_residual_{tag}_mv"] = 1e3 * residual
         for overdrive, value in zip(OVERDRIVES[1:], measured):
-            figures[f"decision_{tag}_{'+' if overdrive > 0 else '-'}{1e3 * abs(overdrive):g}mv_ns"] = 1e9 * value
+            output = "outp" if overdrive > 0 else "outn"
+            figures[f"decision_{tag}_{output}_{1e6 * abs(overdrive):.0f}uv_ns"] = 1e9 * value
         figures[f"comparator_delay_{tag}_ns"] = 1e9 * delay
         figures[f"comparator_regeneration_{tag}_ns"] = 1e9 * regeneration
     return parameters, figures
