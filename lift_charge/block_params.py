@@ -1,9 +1,10 @@
 """Parameters of the real-number model from block runs on the transistors.
 
 Every deck holds the analog core in the order of sar_adc, so a mismatch sample
-here draws the same devices as the same sample of the whole converter. The DAC
-and the track-and-hold are run at each conversion rate, and the comparator's
-trip points and noise once, since they do not depend on the clock.
+here draws the same devices as the same sample of the whole converter. The DAC,
+the track-and-hold and the comparator's delay are run at each conversion rate,
+and the comparator's trip points and noise once, since they do not depend on
+the clock.
 """
 
 import argparse
@@ -320,7 +321,9 @@ class Blocks:
             for bit in range(TRIM_BITS):
                 unit = sum(steps) / (2 ** bit - 1) if steps else TRIM_STEP_GUESS
                 guess = offset + unit * 2 ** bit
-                half_width = 0.25e-3 + 0.05 * abs(unit) * 2 ** bit
+                # The carry into bit 5 was 0.5 mV off the binary guess at tt, and a bracket
+                # that misses costs about 8 more trials, so the brackets grow with the bit.
+                half_width = 0.15e-3 + 0.03 * abs(unit) * 2 ** bit
                 steps.append(trip(2 ** bit, guess - half_width, guess + half_width) - offset)
             self.figures["trip_trials"] = trials.count
             self.figures["retried_trials"] = trials.retries
@@ -397,7 +400,8 @@ def measure_blocks(folder, rates=RATES, header=None, netlist=None, supply=None):
         figures[f"track_delay_square_{tag}_ns"] = 1e9 * track["track_delay_square"]
         figures[f"track_fit_residual_{tag}_mv"] = 1e3 * residual
         for overdrive, value in zip(OVERDRIVES[1:], measured):
-            figures[f"decision_{tag}_{'+' if overdrive > 0 else '-'}{1e3 * abs(overdrive):g}mv_ns"] = 1e9 * value
+            output = "outp" if overdrive > 0 else "outn"
+            figures[f"decision_{tag}_{output}_{1e6 * abs(overdrive):.0f}uv_ns"] = 1e9 * value
         figures[f"comparator_delay_{tag}_ns"] = 1e9 * delay
         figures[f"comparator_regeneration_{tag}_ns"] = 1e9 * regeneration
     return parameters, figures
