@@ -235,6 +235,17 @@ def sine_enob(parameters, rate=None, trim=32, seed=1, input_offset=0.0, model=No
     return enob(codes)
 
 
+def transition(model, parameters, trim, code, guess, span, steps=512):
+    """Lowest input whose code reaches code, on a grid of span/steps around guess, from one model run."""
+    step = span / steps
+    grid = guess + np.arange(-span, span + step / 2, step)
+    codes = model.convert(parameters, [(trim, v) for v in grid])
+    reached = np.nonzero(codes >= code)[0]
+    if reached.size == 0 or reached[0] == 0:
+        raise ModelError(f"code {code} is not crossed within {span} V of {guess} V")
+    return 0.5 * (grid[reached[0] - 1] + grid[reached[0]])
+
+
 def ramp_widths(codes, step):
     """Widths of codes 511 and 512 from a slow ramp: hits times the step."""
     codes = np.asarray(codes)

@@ -9,12 +9,10 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from lift_charge import block_params
 from lift_charge.converter_session import Converter
 from lift_charge.measure import MeasurementError
-from lift_charge.model import Model, ModelError, comparator_offset
+from lift_charge.model import Model, ModelError, comparator_offset, transition as model_transition
 from lift_charge.msb_dnl import VLSB, transition
 from lift_charge.spice import SimulationError
 
@@ -23,17 +21,6 @@ CODES = (65, 959)
 RESOLUTION = VLSB / 8
 BRACKET = 0.5 * VLSB
 MODEL_SPAN = 4 * VLSB
-
-
-def model_transition(model, parameters, code, guess):
-    """Lowest input whose code reaches code, on a grid of VLSB/128 from one model run."""
-    step = VLSB / 128
-    grid = guess + np.arange(-MODEL_SPAN, MODEL_SPAN + step / 2, step)
-    codes = model.convert(parameters, [(TRIM_CODE, v) for v in grid])
-    reached = np.nonzero(codes >= code)[0]
-    if reached.size == 0 or reached[0] == 0:
-        raise ModelError(f"code {code} is not crossed within {MODEL_SPAN} V of {guess} V on the model")
-    return 0.5 * (grid[reached[0] - 1] + grid[reached[0]])
 
 
 def main():
@@ -46,7 +33,8 @@ def main():
     parameters["comparator_noise"] = 0.0
     vos = comparator_offset(parameters, TRIM_CODE)
     with Model(folder / "model") as model:
-        modelled = {code: model_transition(model, parameters, code, (code - 512) * VLSB + 1.5 * vos)
+        modelled = {code: model_transition(model, parameters, TRIM_CODE, code, (code - 512) * VLSB + 1.5 * vos,
+                                           MODEL_SPAN)
                     for code in CODES}
 
     converter = Converter(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],

@@ -15,13 +15,7 @@ def lsb(alpha):
 
 
 def transition(model, parameters, code, guess, span):
-    """Lowest input on a fine grid whose code reaches code; the grid is one model run."""
-    step = span / 512
-    grid = guess + np.arange(-span, span + step / 2, step)
-    codes = model.convert(parameters, [(32, v) for v in grid])
-    reached = np.nonzero(codes >= code)[0]
-    assert reached.size and reached[0] > 0, f"code {code} is not crossed within {span} V of {guess} V"
-    return 0.5 * (grid[reached[0] - 1] + grid[reached[0]])
+    return converter_model.transition(model, parameters, 32, code, guess, span)
 
 
 # known offsets of both signs, small enough that no code goes missing
