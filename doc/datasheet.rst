@@ -289,7 +289,8 @@ Plots
 -----
 
 The plots are made by doc/plots.py (``make plots`` after a sign-off run).
-Each one names its source below.
+The ones below were made from the sim runs of model_enob at tt (sample 1)
+and of comparator_trip at each corner without mismatch.
 
 .. figure:: spectrum_250k.png
 
@@ -299,7 +300,9 @@ Each one names its source below.
 
 .. figure:: dnl_inl.png
 
-   DNL and INL over all codes from a slow ramp on the model, same parameters.
+   DNL and INL over all codes from a ramp of 1/16 LSB steps on the model,
+   same parameters and trim code. The INL pattern is the sample's capacitor
+   mismatch, and the comparator's noise spreads each code's hits.
 
 .. figure:: enob_vs_offset.png
 

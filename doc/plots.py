@@ -122,8 +122,9 @@ def dnl_inl(codes, bits=model.BITS):
     top = 2 ** bits - 1
     if codes.ndim != 1 or codes.size == 0 or np.any(codes < 0) or np.any(codes > top):
         raise PlotError("ramp codes missing or out of range")
-    if np.any(np.diff(codes) < 0):
-        raise PlotError("ramp codes fall, so the ramp is not slow or not rising")
+    # Comparator noise can step a slow ramp back by one code near a transition.
+    if np.any(np.diff(codes) < -1):
+        raise PlotError("ramp codes fall by more than one code, so the ramp is not slow or not rising")
     if codes[0] != 0 or codes[-1] != top:
         raise PlotError(f"the ramp runs from code {codes[0]} to {codes[-1]}, not over the whole range")
     hits = np.bincount(codes, minlength=top + 1)[1:top].astype(float)
