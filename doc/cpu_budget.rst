@@ -367,3 +367,43 @@ above, without msb_dnl, took 136 CPU-minutes, so msb_dnl and the
 extracted comparator add about 285. Cutting the conversion cost is what
 would bring the run back to the plan's hour, and it stays on the pending
 list.
+
+Model, logic and the new faults
+-------------------------------
+
+The model's parameters come from block runs at each corner and sample
+(lift_charge/block_params.py). One set of runs for both conversion rates
+takes about 6.3 minutes of one core, of which the model itself (Icarus, the
+production trim and two 2^14-point sines) takes about 11 s. The figures below
+are the wall time of single-threaded ``signoff sim`` runs while other runs
+shared the machine, so they bound the CPU from above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - CPU
+     - Run behind it
+   * - model_enob, 3 samples at 3 corners
+     - about 60 min
+     - ``signoff sim ... model_enob --corner tt``, 3 samples in about 6.5 min each
+   * - offset_agreement, 3 corners
+     - about 25 min a corner
+     - ``signoff sim ... offset_agreement --corner tt``, block runs and 12 conversions in 26 min
+   * - unit_capacitor_length fault, model_enob again at every corner and sample
+     - about 60 min
+     - priced as model_enob
+   * - logic_bench and the reset test
+     - about 1 s
+     - ``signoff sim ... logic_bench --corner tt``
+   * - logic_flow
+     - about 70 s
+     - ``signoff sim ... logic_flow --corner tt``
+   * - pd_keeps_switches fault, logic_bench again
+     - about 1 s
+     - priced as logic_bench
+
+That adds about 195 CPU-minutes to the run. The circuit fault that moves a
+model figure could only be aimed at enob_250k, because offset_agreement
+compares the model with the same transistors and so does not move when both
+are built from the faulty netlist.
