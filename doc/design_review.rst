@@ -43,8 +43,9 @@ the sign-off configuration.
        polarity has settled, break-before-make, both plate switches of a
        capacitor from one driver. The logic never changes POL while CONNECT is
        high.
-     - dac_order bench (order margin, overlap and plate excursion); msb_dnl.
-       The logic bench assertion on POL comes later with the logic bench.
+     - dac_order bench (order margin, overlap and plate excursion); msb_dnl;
+       the logic_bench assertion that POL[k] never changes while CONNECT[k] is
+       high, on every k for the whole bench.
    * - R3
      - A trim from one code's DNL leaves 2ε - q on the other code, and a
        straight-line code pick leaves up to 1.1 mV at 12 mV of offset.
@@ -54,8 +55,9 @@ the sign-off configuration.
      - tests/test_trim.py on synthetic charge-sharing transfer curves, offsets
        of both signs, 1.5 mV and 12 mV, at α 2 and 3, and tests/test_searches.py
        through the transition searches of msb_dnl. msb_dnl runs the production
-       trim on the transistors in the sign-off run. Tests on the model come
-       later.
+       trim on the transistors in the sign-off run, and model_enob runs it on
+       the model. tests/test_trim_on_model.py runs it on the model across the
+       trim range with steps of both signs.
    * - R4
      - The CPU plan summed to 180 to 280 CPU-minutes with faults, against 150.
      - serious
@@ -73,15 +75,16 @@ the sign-off configuration.
      - serious
      - Gates sized at ss_cold mid-rail. The model takes the sampled error of
        the track-and-hold from a block run at each corner.
-     - track_hold_sine and track_hold_step benches. The model_enob row comes
-       later.
+     - track_hold_sine and track_hold_step benches; model_enob, whose
+       track-and-hold takes its offset, gain, cubic term and input-dependent
+       delay from a near-Nyquist sine on the transistors at each corner.
    * - R6
      - A transfer offset from TRIM 011111 (about +15 mV) puts the top
        transition outside the input range.
      - minor
      - Transfer offset as the midpoint of T65 and T959 at a code of about
        +10 mV.
-     - offset_agreement, later.
+     - offset_agreement at TRIM 110000 at three corners.
    * - R7
      - At 500 kS/s the sharing gets 62.5 ns; switches sized for 125 ns leave
        about 8 LSB at the second decision, which a model with comparator delay
@@ -90,7 +93,8 @@ the sign-off configuration.
      - Settling budgeted at 8 MHz, and the model takes each capacitor's settled
        weight at each rate.
      - dac_settle prints the settling at 62.5 ns; dc_linearity at 8 MHz at
-       ss_cold in the crossing runs. model_enob at 500 kS/s comes later.
+       ss_cold in the crossing runs; model_enob at 500 kS/s (stretch row),
+       with the DAC weights measured at 8 MHz.
    * - R8
      - The range was written as VREF/α, which read as peak-to-peak gives α = 1.
      - minor
@@ -113,7 +117,7 @@ the sign-off configuration.
        estimate until both neighbours give larger ones.
      - tests/test_trim.py, the +12 LSB case itself and offsets across the whole
        trim range, for the production trim that now starts from the CODE9
-       threshold. The same on the model comes later.
+       threshold, and tests/test_trim_on_model.py on the model.
    * - I2
      - A part is trimmed once, but a fresh trim at -20 C and 85 C hides the
        drift of a threshold offset against a correction that follows kT/q
