@@ -329,6 +329,13 @@ The comparator's noise in the model is an estimate from .noise at the latch's
 balanced point, integrated over its integration window, and not a
 simulation of the clocked circuit.
 
+The model's track-and-hold is a fit of offset, gain, a cubic term and an
+input-dependent delay to a near-Nyquist sine on the transistors. At ss_cold
+the fit leaves 0.11 mV rms (250 kS/s) and 0.22 mV rms (500 kS/s) of the
+sampled error out of the model. The DAC's sharing runs hold the comparator in
+reset, so its kickback is not in the DAC weights, and hold droop and
+unsettled sharing end up in the weight of the smallest capacitor.
+
 Runs at the crossings of the operating range (doc/crossings.rst) found three
 cases outside the sign-off corners that miss a row:
 
