@@ -119,10 +119,9 @@ estimate from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in a transient. Rows with samples are fixed-seed mismatch
 runs, and the figure given is the worst sample.
 
-Figures marked CI come from the sign-off run of ``.ci/run`` in a clean clone
-of commit b71dfcc. Figures marked sim come from ``signoff sim
-signoff/lift_charge.toml BENCH --corner CORNER`` on the commit that added
-the model, with three samples at tt and none at the other corners.
+Figures marked CI7 come from the sign-off run of ``.ci/run`` in a clean clone
+of commit bae8359, and figures marked CI from the same run of commit b71dfcc,
+whose circuits are unchanged since.
 
 .. list-table::
    :header-rows: 1
@@ -142,19 +141,26 @@ the model, with three samples at tt and none at the other corners.
      -
      -
    * - ENOB, 95% full-scale sine near Nyquist, 250 kS/s, 2^14-point FFT, after trim
-     - 9.647 bit
-     - 9.811 bit
-     - 9.854 bit
+     - 9.657 bit
+     - 9.810 bit
+     - 9.862 bit
      - ≥ 8.8 bit
-     - model
-     - model_enob, sim
+     - model, 3 samples
+     - model_enob, CI7
    * - ENOB as above at 500 kS/s (stretch)
-     - 9.235 bit
-     - 9.814 bit
-     - 9.855 bit
+     - 9.045 bit
+     - 9.811 bit
+     - 9.857 bit
      - ≥ 8.8 bit
-     - model
-     - model_enob, sim
+     - model, 3 samples
+     - model_enob, CI7
+   * - Transfer offset at TRIM 110000, model against transistors
+     - 0.500 LSB
+     - 0.625 LSB
+     - 0.625 LSB
+     - within 1 LSB
+     - model and transistors
+     - offset_agreement, CI7
    * - Largest distance of 8 DC codes from the best-fit line
      - 0.393 LSB
      - 0.393 LSB
@@ -245,14 +251,14 @@ the model, with three samples at tt and none at the other corners.
      -
      - 0, 0
      - logic in Icarus
-     - logic_bench, sim
+     - logic_bench, CI7
    * - Logic after the OpenROAD flow at 8 MHz with a 5% derate: route violations, worst setup and hold slack over the slow and fast corners
      -
      - 0, 11.63 ns, 0.123 ns
      -
      - 0, ≥ 0, ≥ 0
      - routed logic
-     - logic_flow, sim
+     - logic_flow, CI7
 
 The comparator's offset before trim has a sigma of 0.95 mV over 8 samples,
 well inside the trim range. The offset at the corner with the code trimmed
@@ -289,7 +295,7 @@ Plots
 -----
 
 The plots are made by doc/plots.py (``make plots`` after a sign-off run).
-The ones below were made from the sim runs of model_enob at tt (sample 1)
+The ones below were made from ``signoff sim`` runs of model_enob at tt (sample 1)
 and of comparator_trip at each corner without mismatch.
 
 .. figure:: spectrum_250k.png
@@ -328,6 +334,13 @@ Most of it is leakage of the DAC's switch drivers.
 The comparator's noise in the model is an estimate from .noise at the latch's
 balanced point, integrated over its integration window, and not a
 simulation of the clocked circuit.
+
+At TRIM 110000 the transistors' transfer offset is 0.49 to 0.61 mV below the
+model's at every corner, inside the 1 LSB that the specification allows. The
+search on the transistors resolves 1/8 LSB, and the cause of the common part
+was not looked for in these runs. A charge that the sharing switches inject
+whatever the polarity would do it, because the DAC's block runs use one
+polarity pattern and fold such a charge into the capacitors' weights.
 
 The model's track-and-hold is a fit of offset, gain, a cubic term and an
 input-dependent delay to a near-Nyquist sine on the transistors. At ss_cold

@@ -56,12 +56,15 @@ that holds it simulates its extracted netlist, although signoff's own table
 calls those rows met on the schematic. The track-and-hold and the DAC are
 simulated from their schematics, with the kit's sg13_lv models, the kit's
 standard cells at the logic boundary and estimated wire loads, and the logic
-runs through d_cosim. Nothing here comes from a model yet. Each figure was
-printed by the sign-off run of `.ci/run` in a clean clone of commit
-b71dfcc (`signoff run signoff/lift_charge.toml`, and
-`signoff run signoff/comparator.toml` for the comparator alone), with the
-bench and corner named in its row. Rows with samples are fixed-seed mismatch
-runs.
+runs through d_cosim. The ENOB rows come from the real-number model (model/),
+whose parameters come from block runs on those transistors at the same corner
+and sample, and its comparator noise is an estimate from .noise. Rows marked
+CI7 were printed by the sign-off run of `.ci/run` in a clean clone of commit
+bae8359, the other rows by the same run of commit b71dfcc
+(`signoff run signoff/lift_charge.toml`, and `signoff run
+signoff/comparator.toml` for the comparator alone). Rows with samples are
+fixed-seed mismatch runs. doc/datasheet.rst gives the same figures for a chip
+integrator.
 
 | figure | specification | result | bench | corner |
 |---|---|---|---|---|
@@ -69,6 +72,11 @@ runs.
 | largest distance from the best-fit line (convert_tt, dc_linearity) | ≤ 2 LSB | 0.393 / 0.393 / 0.429 LSB | dc_linearity | tt / ss_cold / ff_hot |
 | slope against 1022 codes per volt (own row) | within 1% | 0.06 / 0.19 / 0.52% | dc_linearity | tt / ss_cold / ff_hot |
 | largest DNL magnitude of codes 511 and 512 after the production trim, 2 samples | ≤ 0.5 LSB | 0.024, 0.212 / 0.120, 0.209 / 0.113, 0.354 LSB | msb_dnl | tt / ss_cold / ff_hot |
+| ENOB, 95% full-scale sine near Nyquist, 250 kS/s, 2^14-point FFT, after the production trim on the model, 3 samples (CI7) | ≥ 8.8 bit | at least 9.810 / 9.797 / 9.657 bit | model_enob | tt / ss_cold / ff_hot |
+| ENOB as above at 500 kS/s (stretch, CI7) | ≥ 8.8 bit | at least 9.811 / 9.045 / 9.704 bit | model_enob | tt / ss_cold / ff_hot |
+| transfer offset at TRIM 110000, model against transistors (CI7) | within 1 LSB | 0.625 / 0.500 / 0.500 LSB, the transistors 0.49 to 0.61 mV below the model | offset_agreement | tt / ss_cold / ff_hot |
+| logic testbench failures, outputs unknown after reset (CI7) | 0, 0 | 0, 0 | logic_bench | none |
+| sar_logic after the stock OpenROAD flow at 8 MHz with 5% derate: route violations, worst setup and hold slack over slow and fast (CI7) | 0, ≥ 0, ≥ 0 | 0, 11.63 ns, 0.123 ns | logic_flow | slow and fast Liberty |
 | MSB weight error without mismatch (own row) | within 0.1 LSB | 0.026 / 0.006 / 0.013 LSB | dac_weights | tt / ss_cold / ff_hot |
 | first valid code after power-down | ≤ 2 periods | 1.069 periods at each corner | wake | tt / ss_cold / ff_hot |
 | VDDA plus VREF current at 250 kS/s | ≤ 10 µA | 4.61 µA (VDDA 3.33, VREF 1.28) | supply_current | tt |
