@@ -15,6 +15,12 @@ FULL_STOP = 5.2e-6
 MSB_STOP = 2.45e-6
 MSB_READ = 2.4e-6
 
+# XSPICE cuts trtol to 1 for every device once the logic is in the deck. We
+# set it back to 7 for the transistors, which halves the CPU of a conversion,
+# and run a trial that stalls again at trtol 1, where the benches run through.
+TRTOL = 7
+FALLBACK_TRTOL = 1
+
 STIMULUS = """
 vrst rst_src 0 pwl(0 0 0.6u 0 0.601u {vddd})
 vpd pd_src 0 pwl(0 {vddd} 0.6u {vddd} 0.601u 0)
@@ -45,6 +51,7 @@ class Converter:
         deck.write_text(converter_deck(header, netlist))
         self.session = Session(deck, self.folder / "converter_trial.log")
         self.session.run("set noaskquit\nset wr_singlescale\nset wr_vecnames")
+        self.session.run(f"option xtrtol={TRTOL}")
         self.conversions = 0.0
         self.retries = 0
 
@@ -55,11 +62,18 @@ class Converter:
     def transient(self, stop):
         try:
             self.session.run(f"tran 1n {stop:g} 0 20n uic")
+            return
         except TimestepError:
-            # The kit's models now and then stall in a regenerating latch. The
-            # same trial with a finer maximum step goes through.
             self.retries += 1
+        # The kit's models now and then stall in a regenerating latch. The same
+        # trial at trtol 1 goes through, and at worst with a finer maximum step.
+        self.session.run(f"option xtrtol={FALLBACK_TRTOL}")
+        try:
+            self.session.run(f"tran 1n {stop:g} 0 20n uic")
+        except TimestepError:
             self.session.run(f"tran 1n {stop:g} 0 5n uic")
+        finally:
+            self.session.run(f"option xtrtol={TRTOL}")
 
     def code(self, vd, trim_code, temperature):
         self.prepare(vd, trim_code, temperature)
