@@ -29,7 +29,10 @@ TRIM_STEP = 0.6e-3
 # brackets in LSB
 T512_FIRST = 1.0
 T512_NEAR = 0.75
+T512_NEXT_CODE = 0.375
 NEIGHBOUR_NEAR = (0.25, 1.75)
+NEIGHBOUR_NEXT_CODE = 0.25
+NEIGHBOUR_TEMPERATURE = 0.375
 
 # code width from two conversions near the ends of the range
 WIDTH_INPUT = 0.45
@@ -92,7 +95,7 @@ class MidScale:
         if same:
             _, other, _ = same[0]
             centre = self.found[other, temperature][1] + (code - other) * self.trim_slope()
-            return centre - T512_NEAR * VLSB, centre + T512_NEAR * VLSB, {}
+            return centre - T512_NEXT_CODE * VLSB, centre + T512_NEXT_CODE * VLSB, {}
         if measured:
             _, other, t = sorted(measured)[0]
             centre = self.found[other, t][1]
@@ -102,6 +105,25 @@ class MidScale:
                 return -T512_FIRST * VLSB, 0.0, {0.0: True}
             return 0.0, T512_FIRST * VLSB, {0.0: False}
         return -T512_FIRST * VLSB, T512_FIRST * VLSB, {}
+
+    def neighbour_brackets(self, code, temperature, t512):
+        """Brackets of T511 and T513, predicted from a code or temperature already measured.
+
+        The MSB is decided on the held input alone, so T512 moves with the
+        comparator offset, while T511 and T513 are decided with the whole array
+        shared and move by (1 + 1/alpha) times as much.
+        """
+        same = sorted((abs(other - code), other) for (other, t) in self.found if t == temperature)
+        if same:
+            reference, half = self.found[same[0][1], temperature], NEIGHBOUR_NEXT_CODE * VLSB
+        elif (code, TRIM_TEMPERATURE) in self.found:
+            reference, half = self.found[code, TRIM_TEMPERATURE], NEIGHBOUR_TEMPERATURE * VLSB
+        else:
+            near, far = NEIGHBOUR_NEAR[0] * VLSB, NEIGHBOUR_NEAR[1] * VLSB
+            return (t512 - far, t512 - near), (t512 + near, t512 + far)
+        t511, old_t512, t513 = reference
+        shift = (1 + 1 / ALPHA) * (t512 - old_t512)
+        return (t511 + shift - half, t511 + shift + half), (t513 + shift - half, t513 + shift + half)
 
     def trim_slope(self):
         """Move of T512 per code, signed as the threshold search found it."""
@@ -113,9 +135,9 @@ class MidScale:
         converter = self.converter
         low, high, known = self.t512_bracket(code, temperature)
         t512 = transition(lambda vd: converter.msb(vd, code, temperature), low, high, known)
-        near, far = NEIGHBOUR_NEAR[0] * VLSB, NEIGHBOUR_NEAR[1] * VLSB
-        t511 = transition(lambda vd: converter.code(vd, code, temperature) >= 511, t512 - far, t512 - near)
-        t513 = transition(lambda vd: converter.code(vd, code, temperature) >= 513, t512 + near, t512 + far)
+        below, above = self.neighbour_brackets(code, temperature, t512)
+        t511 = transition(lambda vd: converter.code(vd, code, temperature) >= 511, *below)
+        t513 = transition(lambda vd: converter.code(vd, code, temperature) >= 513, *above)
         return t511, t512, t513
 
     def widths(self, code, temperature):
@@ -149,6 +171,7 @@ def main(full=False):
             kept = walk_to_smallest(estimate, result.code)
             result.estimates.update({code: estimate(code) for code, _ in mid_scale.found if code not in result.estimates})
         widths = mid_scale.widths(kept, temperature)
+        t511, t512, t513 = mid_scale.transitions(kept, temperature)
         width = code_width(converter, kept, temperature)
         c8_unit, c0 = converter.drawn_capacitors()
     finally:
@@ -165,6 +188,9 @@ def main(full=False):
     print(f"trim_code = {result.code}")
     if full:
         print(f"full_trim_code = {kept}")
+    print(f"t511_mv = {1e3 * t511:.5f}")
+    print(f"t512_mv = {1e3 * t512:.5f}")
+    print(f"t513_mv = {1e3 * t513:.5f}")
     print(f"code_width_mv = {1e3 * width:.5f}")
     print(f"dnl511_lsb = {dnl_below:.3f}")
     print(f"dnl512_lsb = {dnl_above:.3f}")

@@ -130,6 +130,21 @@ def test_corner_search_starts_from_the_trim_code():
         assert after - before == pytest.approx(0.3e-3, abs=msb_dnl.RESOLUTION)
 
 
+@pytest.mark.parametrize("step", [0.6e-3, -0.45e-3])
+def test_next_code_is_searched_from_predicted_brackets(step):
+    converter = FakeConverter(lambda code: 0.2e-3 + (code - 32) * step)
+    mid_scale = msb_dnl.MidScale(converter)
+    for code in (0, 63, 32):
+        mid_scale.msb_shorted(code)
+    mid_scale.transitions(32, 27.0)
+    used = converter.conversions
+    found = mid_scale.transitions(33, 27.0)
+    for value, truth in zip(found, true_transitions(0.2e-3 + step)):
+        assert value == pytest.approx(truth, abs=msb_dnl.RESOLUTION / 2)
+    # four trials for T512 and three for each of T511 and T513
+    assert converter.conversions - used <= 11
+
+
 class FakeTrip(comparator_trim.TripSearch):
     """A comparator whose trip point moves by step per code from trip_31_5 at the middle of the range."""
 
