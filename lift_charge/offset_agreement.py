@@ -19,7 +19,9 @@ from lift_charge.spice import SimulationError
 TRIM_CODE = 0b110000
 CODES = (65, 959)
 RESOLUTION = VLSB / 8
-BRACKET = 0.5 * VLSB
+# The transistors sat 0.2 to 0.7 LSB below the model, so a bracket of half an
+# LSB missed and widened. One LSB each way costs four trials and rarely misses.
+BRACKET = VLSB
 MODEL_SPAN = 4 * VLSB
 
 
