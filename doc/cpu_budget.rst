@@ -263,6 +263,38 @@ of the profile by 1.5%, so ``xtrtol=7 abstol=1e-10`` is the next candidate.
 It has not been through the acceptance test, and with the 54.6 s a point of
 attempt 1 it would still miss 45 s.
 
+Attempt 4 came after the sign-off run outgrew CI's two hours. It raises trtol
+to 7 in the converter session alone (msb_dnl, offset_agreement and midscale),
+where a trial that stalls can be run again. A stalled trial is repeated at
+trtol 1 with the same 20 ns maximum step, which is how every bench ran before,
+and then with a 5 ns step. The plain decks (dc_linearity, wake,
+supply_current, powerdown) keep trtol 1, because a stall there would stop the
+bench. The midscale runs below are ``signoff sim runs/midscale.toml midscale
+--corner tt`` on commit 7883348 and on the same commit with the change, run
+at the same time on a machine that was running up to four other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - T511, T512, T513
+     - Conversions
+     - CPU
+   * - trtol 1, commit 7883348
+     - -1.03198, -0.01147, 0.98612 mV
+     - 20.8
+     - 2344 s (113 s a conversion)
+   * - trtol 7 in the session, commit 69ebd29
+     - -1.03963, -0.01147, 0.98612 mV
+     - 20.8
+     - 1558 s (75 s a conversion)
+
+T511 moved by 0.0077 mV (0.008 LSB), inside the 1/32 LSB of the acceptance
+test, and no trial was retried. The dc_linearity part of the test does not
+apply, because its deck is unchanged. The session now takes two thirds of the
+CPU it took, which is still short of the plan's 45 s a conversion, so the
+row stays on the pending list.
+
 The production trim
 -------------------
 
@@ -317,6 +349,41 @@ So msb_dnl takes about 245 CPU-minutes of the sign-off run, and its longest
 sample, 42.4 conversions, sets the wall time of the whole run at about an
 hour on a free machine. It runs first in the configuration so that it starts
 at once.
+
+Since then each search after the first takes its brackets of T511 and T513
+from a code or temperature already measured. The MSB is decided on the held
+input alone, so T512 moves with the comparator offset, while T511 and T513 are
+decided with the whole array shared and move by 1 + 1/alpha times as much. The
+prediction from the T512 just found leaves brackets of a quarter of an LSB
+each way for the next code and three eighths for the corner's temperature,
+which take three and four conversions in place of five. The T512 bracket of
+the next code narrows to three eighths of an LSB. With trtol 7 in the
+converter session (attempt 4 above) ``signoff sim signoff/lift_charge.toml
+msb_dnl --corner ss_cold --samples 2`` on the sources of commit 519d4e4
+took 5042 CPU-seconds for both samples, against about 8600 in
+the clean-clone run of bae8359, with up to five other simulations on the
+machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample at ss_cold
+     - Kept code, largest DNL, run of bae8359
+     - Kept code, largest DNL, with the change
+     - Conversions
+     - Retried trials
+   * - 1
+     - 31, 0.120 LSB
+     - 31, 0.130 LSB
+     - 35.9
+     - 1
+   * - 2
+     - 32, 0.209 LSB
+     - 32, 0.195 LSB
+     - 35.9
+     - 0
+
+The retried trial stalled at trtol 7 and went through at trtol 1.
 
 The long reference trim (``make msb-dnl MSB_CORNERS=tt``: the production
 trim, then a walk over both neighbours of its code) ran at tt on the same
