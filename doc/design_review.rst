@@ -65,9 +65,10 @@ the sign-off configuration.
        runs for T512, the CPU of one conversion measured first and the plan
        re-budgeted from it.
      - The CPU budget document, with the measured conversion and the whole
-       CI run. One conversion costs about 91 CPU-seconds (dc_linearity at
-       tt), and three attempts to halve it were not accepted, so that figure
-       stands on the pending list.
+       CI run. One conversion costs about 91 CPU-seconds in the plain decks
+       (dc_linearity at tt) and about 75 in the converter session of the
+       searches, which runs at trtol 7. That is still over the plan, so the
+       figure stands on the pending list.
    * - R5
      - At ss_cold near 0.54 V both devices of the transmission gate are below
        threshold, so a near-Nyquist sine sees a signal-dependent time constant
