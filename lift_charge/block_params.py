@@ -35,10 +35,10 @@ POLARITY = (1, 1, 1, 1, 1, 1, 0, 0, 1)
 STEP_INPUT = 0.25
 RESIDUE_WINDOW = 10e-9
 
-# track-and-hold: 16 samples of a full-scale sine at 7/16 of the rate, after
+# track-and-hold: 12 samples of a full-scale sine at 7/16 of the rate, after
 # one that settles, in conversions shortened to 8 clock periods
 SINE_AMPLITUDE = 0.5
-SINE_SAMPLES = 16
+SINE_SAMPLES = 12
 SINE_FREQUENCY = 7 / 16
 SINE_LENGTH = 8
 
@@ -337,7 +337,7 @@ class Blocks:
                 trials.set_input(neutral)
                 trials.set_code(2 ** (TRIM_BITS - 1))
                 stop = FIRST_EDGE + (len(OVERDRIVES) - 0.5) * period
-                self.transient(session, stop, 0.2e-9)
+                self.transient(session, stop, 0.5e-9)
                 columns = self.record(session, f"delay_{rate / 1e3:g}k", "v(OUTP) v(OUTN)")
                 measured = decision_delays(column(columns, "time"), column(columns, "outp"),
                                            column(columns, "outn"), self.supply / 2, period)
