@@ -75,10 +75,12 @@ end
 set latch_vth = $&latch_vth
 
 * integration window from reset at zero input
+* The transient takes a 50 ps maximum step, five times comparator_noise's, to
+* save time. At tt that moved the window by 0.15% and the noise by 0.1%.
 alterparam rhold = 1e15
 alterparam clocked = 1
 reset
-tran 10p 40n
+tran 10p 40n 0 50p
 let di = (v(xcmp.dip) + v(xcmp.din))/2
 meas tran t_edge when v(clkc)=v(half_d) rise=1
 meas tran t_end when di=$di_end fall=1

@@ -1,10 +1,9 @@
 """Parameters of the real-number model from block runs on the transistors.
 
 Every deck holds the analog core in the order of sar_adc, so a mismatch sample
-here draws the same devices as the same sample of the whole converter. The DAC,
-the track-and-hold and the comparator's delay are run at each conversion rate,
-and the comparator's trip points and noise once, since they do not depend on
-the clock.
+here draws the same devices as the same sample of the whole converter. The DAC
+and the track-and-hold are run at each conversion rate, and the comparator
+once, since its trip points, noise and delay do not depend on the clock.
 """
 
 import argparse
@@ -304,8 +303,8 @@ class Blocks:
                 self.figures[name] = drawn[name]
         return found
 
-    def comparator(self, rates):
-        """Trip point at TRIM = 0, the step of each trim bit and the delay fit at each rate."""
+    def comparator(self):
+        """Trip point at TRIM = 0, the step of each trim bit and the delay fit."""
         deck = self.deck("model_comparator", "model parameters: comparator trip points and delays",
                          "model_comparator.sp")
         with Session(deck, self.folder / "model_comparator.log") as session:
@@ -328,20 +327,18 @@ class Blocks:
             self.figures["trip_trials"] = trials.count
             self.figures["retried_trials"] = trials.retries
 
-            delays = {}
-            neutral = offset + steps[TRIM_BITS - 1]
+            # One delay run at 4 MHz serves both rates. The same run at 8 MHz
+            # gave a fit within 0.04 ns of it at tt, ss_cold and ff_hot.
+            period = 1 / DECISION_CLOCK
             levels = "\n".join(f"alterparam d{index}={level:.9g}" for index, level in enumerate(OVERDRIVES, start=1))
-            for rate in rates:
-                period = 1 / (CYCLES * rate)
-                session.run(f"alterparam tclk={period:.9g}\n{levels}\nreset")
-                trials.set_input(neutral)
-                trials.set_code(2 ** (TRIM_BITS - 1))
-                stop = FIRST_EDGE + (len(OVERDRIVES) - 0.5) * period
-                self.transient(session, stop, 0.5e-9)
-                columns = self.record(session, f"delay_{rate / 1e3:g}k", "v(OUTP) v(OUTN)")
-                measured = decision_delays(column(columns, "time"), column(columns, "outp"),
-                                           column(columns, "outn"), self.supply / 2, period)
-                delays[rate] = (measured, fit_delay(OVERDRIVES[1:], measured))
+            session.run(f"alterparam tclk={period:.9g}\n{levels}\nreset")
+            trials.set_input(offset + steps[TRIM_BITS - 1])
+            trials.set_code(2 ** (TRIM_BITS - 1))
+            self.transient(session, FIRST_EDGE + (len(OVERDRIVES) - 0.5) * period, 0.5e-9)
+            columns = self.record(session, "delay", "v(OUTP) v(OUTN)")
+            measured = decision_delays(column(columns, "time"), column(columns, "outp"), column(columns, "outn"),
+                                       self.supply / 2, period)
+            delays = measured, fit_delay(OVERDRIVES[1:], measured)
         return offset, steps, delays
 
     def noise(self):
@@ -367,7 +364,7 @@ def measure_blocks(folder, rates=RATES, header=None, netlist=None, supply=None):
                     netlist or environment["SIGNOFF_NETLIST"],
                     float(supply if supply is not None else environment["SIGNOFF_VDDD"]))
     sharing = blocks.sharing(rates)
-    offset, steps, delays = blocks.comparator(rates)
+    offset, steps, (measured, (delay, regeneration)) = blocks.comparator()
     noise = blocks.noise()
 
     parameters, figures = {}, dict(blocks.figures)
@@ -375,9 +372,13 @@ def measure_blocks(folder, rates=RATES, header=None, netlist=None, supply=None):
     for bit, step in enumerate(steps):
         figures[f"trim_step_{bit}_mv"] = 1e3 * step
     figures["comparator_noise_mv"] = 1e3 * noise
+    for overdrive, value in zip(OVERDRIVES[1:], measured):
+        output = "outp" if overdrive > 0 else "outn"
+        figures[f"decision_{output}_{1e6 * abs(overdrive):.0f}uv_ns"] = 1e9 * value
+    figures["comparator_delay_ns"] = 1e9 * delay
+    figures["comparator_regeneration_ns"] = 1e9 * regeneration
     for rate in rates:
         capacitances, charges, track, residual = sharing[rate]
-        measured, (delay, regeneration) = delays[rate]
         values = {"vref": VREF, "sample_rate": rate}
         for k in range(CAPACITORS):
             values[f"dac_capacitance_{k}"] = capacitances[k]
@@ -399,11 +400,6 @@ def measure_blocks(folder, rates=RATES, header=None, netlist=None, supply=None):
         figures[f"track_delay_{tag}_ns"] = 1e9 * track["track_delay"]
         figures[f"track_delay_square_{tag}_ns"] = 1e9 * track["track_delay_square"]
         figures[f"track_fit_residual_{tag}_mv"] = 1e3 * residual
-        for overdrive, value in zip(OVERDRIVES[1:], measured):
-            output = "outp" if overdrive > 0 else "outn"
-            figures[f"decision_{tag}_{output}_{1e6 * abs(overdrive):.0f}uv_ns"] = 1e9 * value
-        figures[f"comparator_delay_{tag}_ns"] = 1e9 * delay
-        figures[f"comparator_regeneration_{tag}_ns"] = 1e9 * regeneration
     return parameters, figures
 
 
