@@ -328,13 +328,15 @@ class Blocks:
             self.figures["retried_trials"] = trials.retries
 
             # One delay run at 4 MHz serves both rates. The same run at 8 MHz
-            # gave a fit within 0.04 ns of it at tt, ss_cold and ff_hot.
+            # gave a fit within 0.04 ns of it at tt, ss_cold and ff_hot. Its
+            # maximum step stays at 0.2 ns, because 0.5 ns took 10% off the
+            # regeneration constant at tt.
             period = 1 / DECISION_CLOCK
             levels = "\n".join(f"alterparam d{index}={level:.9g}" for index, level in enumerate(OVERDRIVES, start=1))
             session.run(f"alterparam tclk={period:.9g}\n{levels}\nreset")
             trials.set_input(offset + steps[TRIM_BITS - 1])
             trials.set_code(2 ** (TRIM_BITS - 1))
-            self.transient(session, FIRST_EDGE + (len(OVERDRIVES) - 0.5) * period, 0.5e-9)
+            self.transient(session, FIRST_EDGE + (len(OVERDRIVES) - 0.5) * period, 0.2e-9)
             columns = self.record(session, "delay", "v(OUTP) v(OUTN)")
             measured = decision_delays(column(columns, "time"), column(columns, "outp"), column(columns, "outn"),
                                        self.supply / 2, period)
