@@ -11,6 +11,8 @@ import math
 import os
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -40,6 +42,8 @@ SINE_AMPLITUDE = 0.5
 SINE_SAMPLES = 12
 SINE_FREQUENCY = 7 / 16
 SINE_LENGTH = 8
+
+DECKS = ("sharing", "comparator", "noise")
 
 # comparator
 TRIP_RESOLUTION = 10e-6
@@ -229,6 +233,73 @@ class Trials:
         return outp > self.supply / 2
 
 
+class Processes:
+    """The ngspice processes of one block run, so that a deck that fails stops the others."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.started = []
+        self.stopped = False
+
+    def add(self, process):
+        with self.lock:
+            self.started.append(process)
+            if self.stopped:
+                process.kill()
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            for process in self.started:
+                if process.poll() is None:
+                    process.kill()
+                    process.wait()
+
+
+class DeckSession(Session):
+    """A Session whose ngspice is known to processes before its first command."""
+
+    def __init__(self, deck, log, processes):
+        self.processes = processes
+        super().__init__(deck, log)
+
+    def run(self, text):
+        if self.count == 0:
+            self.processes.add(self.process)
+        return super().run(text)
+
+
+def run_decks(jobs):
+    """Run each job in its own thread with one Processes, and return their results in order.
+
+    The first job that fails kills every ngspice of the others, and its error
+    is raised once all threads have ended.
+    """
+    processes = Processes()
+    errors = []
+
+    def guarded(job):
+        try:
+            return job(processes)
+        except BaseException as error:
+            with processes.lock:
+                errors.append(error)
+            processes.stop()
+            raise
+
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(guarded, job) for job in jobs]
+        try:
+            for future in futures:
+                future.exception()
+        except BaseException:
+            processes.stop()
+            raise
+    if errors:
+        raise errors[0]
+    return [future.result() for future in futures]
+
+
 def compose(title, template, header, netlist):
     stdcells = Path(os.environ["PDK_ROOT"]) / STDCELLS
     core = (ROOT / "benches/model_core.sp").read_text()
@@ -241,7 +312,7 @@ class Blocks:
         self.folder = Path(folder)
         self.header, self.netlist = header, netlist
         self.supply = supply
-        self.figures = {}
+        self.figures = {deck: {} for deck in DECKS}
 
     def deck(self, name, title, template):
         path = self.folder / f"{name}.sp"
@@ -261,11 +332,11 @@ class Blocks:
         session.run(f"wrdata {path} {vectors}")
         return read_wrdata(path)
 
-    def sharing(self, rates):
+    def sharing(self, rates, processes=None):
         """DAC capacitances and charges and the track-and-hold fit at each rate."""
         found = {}
         deck = self.deck("model_sharing", "model parameters: sharing sequences and held sine", "model_sharing.sp")
-        with Session(deck, self.folder / "model_sharing.log") as session:
+        with DeckSession(deck, self.folder / "model_sharing.log", processes or Processes()) as session:
             session.run("set noaskquit\nset wr_singlescale\nset wr_vecnames")
             polarity = "\n".join(f"alterparam pol_{k}={bit}" for k, bit in enumerate(POLARITY))
             for rate in rates:
@@ -300,14 +371,14 @@ class Blocks:
             for name in ("c8_unit0_ff", "c0_ff"):
                 if name not in drawn:
                     raise SimulationError(f"no value of {name}")
-                self.figures[name] = drawn[name]
+                self.figures["sharing"][name] = drawn[name]
         return found
 
-    def comparator(self):
+    def comparator(self, processes=None):
         """Trip point at TRIM = 0, the step of each trim bit and the delay fit."""
         deck = self.deck("model_comparator", "model parameters: comparator trip points and delays",
                          "model_comparator.sp")
-        with Session(deck, self.folder / "model_comparator.log") as session:
+        with DeckSession(deck, self.folder / "model_comparator.log", processes or Processes()) as session:
             session.run("set noaskquit\nset wr_singlescale\nset wr_vecnames")
             session.run(f"alterparam tclk={1 / DECISION_CLOCK:.9g}")
             trials = Trials(session, self.supply)
@@ -324,8 +395,8 @@ class Blocks:
                 # that misses costs about 8 more trials, so the brackets grow with the bit.
                 half_width = 0.15e-3 + 0.03 * abs(unit) * 2 ** bit
                 steps.append(trip(2 ** bit, guess - half_width, guess + half_width) - offset)
-            self.figures["trip_trials"] = trials.count
-            self.figures["retried_trials"] = trials.retries
+            self.figures["comparator"]["trip_trials"] = trials.count
+            self.figures["comparator"]["retried_trials"] = trials.retries
 
             # One delay run at 4 MHz serves both rates. The same run at 8 MHz
             # gave a fit within 0.04 ns of it at tt, ss_cold and ff_hot. Its
@@ -343,14 +414,17 @@ class Blocks:
             delays = measured, fit_delay(OVERDRIVES[1:], measured)
         return offset, steps, delays
 
-    def noise(self):
+    def noise(self, processes=None):
         deck = self.deck("model_noise", "model parameters: comparator noise", "model_noise.sp")
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
-        (self.folder / "model_noise.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise SimulationError(f"ngspice exited with {result.returncode} on the noise deck")
-        found = values_of(result.stdout.splitlines(), ["input_noise_mv", "integration_ns"])
-        self.figures["integration_ns"] = found["integration_ns"]
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE, text=True)
+        (processes or Processes()).add(process)
+        stdout, stderr = process.communicate()
+        (self.folder / "model_noise.log").write_text(stdout + stderr)
+        if process.returncode != 0:
+            raise SimulationError(f"ngspice exited with {process.returncode} on the noise deck")
+        found = values_of(stdout.splitlines(), ["input_noise_mv", "integration_ns"])
+        self.figures["noise"]["integration_ns"] = found["integration_ns"]
         return found["input_noise_mv"] * 1e-3
 
 
@@ -365,11 +439,15 @@ def measure_blocks(folder, rates=RATES, header=None, netlist=None, supply=None):
                     header or environment["SIGNOFF_HEADER"],
                     netlist or environment["SIGNOFF_NETLIST"],
                     float(supply if supply is not None else environment["SIGNOFF_VDDD"]))
-    sharing = blocks.sharing(rates)
-    offset, steps, (measured, (delay, regeneration)) = blocks.comparator()
-    noise = blocks.noise()
+    # Each deck is its own ngspice, so the three run side by side and a block
+    # run takes as long as its longest deck.
+    sharing, comparator, noise = run_decks([lambda processes: blocks.sharing(rates, processes),
+                                            blocks.comparator, blocks.noise])
+    offset, steps, (measured, (delay, regeneration)) = comparator
 
-    parameters, figures = {}, dict(blocks.figures)
+    parameters, figures = {}, {}
+    for deck in DECKS:
+        figures.update(blocks.figures[deck])
     figures["comparator_offset_mv"] = 1e3 * offset
     for bit, step in enumerate(steps):
         figures[f"trim_step_{bit}_mv"] = 1e3 * step

@@ -1,12 +1,15 @@
 import math
+import subprocess
+import sys
+import threading
 
 import numpy as np
 import pytest
 
-from lift_charge import block_params
+from lift_charge import block_params, spice
 from lift_charge.block_params import (
-    OVERDRIVES, POLARITY, ParameterError, decision_delays, fit_delay, fit_track, peel, residues, values_of,
-    window_mean,
+    OVERDRIVES, POLARITY, ParameterError, Processes, decision_delays, fit_delay, fit_track, peel, residues,
+    run_decks, values_of, window_mean,
 )
 from lift_charge.spice import SimulationError
 
@@ -202,14 +205,76 @@ def test_values_of_reads_and_fails():
 def test_noise_run_that_fails(tmp_path, monkeypatch):
     class Finished:
         returncode = 1
-        stdout = "input_noise_mv = 0.05\n"
-        stderr = "ngspice stopped\n"
+
+        def __init__(self, *arguments, **options):
+            pass
+
+        def communicate(self):
+            return "input_noise_mv = 0.05\nintegration_ns = 5.1\n", "ngspice stopped\n"
+
+        def poll(self):
+            return self.returncode
 
     monkeypatch.setattr(block_params, "compose", lambda *arguments: "deck\n")
-    monkeypatch.setattr(block_params.subprocess, "run", lambda *arguments, **options: Finished())
+    monkeypatch.setattr(block_params.subprocess, "Popen", Finished)
     blocks = block_params.Blocks(tmp_path, "header", "netlist", 1.2)
-    with pytest.raises(SimulationError):
+    with pytest.raises(SimulationError, match="exited with 1"):
         blocks.noise()
+
+
+# decks side by side
+
+def sleeper(processes):
+    """A child that would run for a minute unless it is killed."""
+    process = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(60)"])
+    processes.add(process)
+    return process
+
+
+def test_decks_return_in_order():
+    assert run_decks([lambda processes: "sharing", lambda processes: 2, lambda processes: None]) == ["sharing", 2, None]
+
+
+def test_failing_deck_kills_the_others():
+    started = threading.Event()
+    children = []
+
+    def long_deck(processes):
+        children.append(sleeper(processes))
+        started.set()
+        if children[0].wait() != 0:
+            raise SimulationError("ngspice stopped during: tran")
+        return "finished"
+
+    def failing_deck(processes):
+        started.wait()
+        raise ParameterError("capacitor 3: capacitance -0.1")
+
+    with pytest.raises(ParameterError, match="capacitor 3"):
+        run_decks([long_deck, failing_deck])
+    assert children[0].returncode is not None and children[0].returncode < 0
+
+
+def test_deck_started_after_a_failure_is_killed():
+    processes = Processes()
+    processes.stop()
+    child = sleeper(processes)
+    assert child.wait() < 0
+
+
+def test_session_that_fails_to_start_is_killed(tmp_path, monkeypatch):
+    # sh stands in for ngspice: it prints an error on loading, then answers the echoes
+    children = []
+    popen = subprocess.Popen
+
+    def start(arguments, **options):
+        children.append(popen(["sh", "-c", "echo 'Error: no such model'; exec sh"], **options))
+        return children[-1]
+
+    monkeypatch.setattr(spice.subprocess, "Popen", start)
+    with pytest.raises(SimulationError, match="no such model"):
+        run_decks([lambda processes: block_params.DeckSession("deck.sp", tmp_path / "deck.log", processes)])
+    assert children[0].poll() is not None and children[0].returncode < 0
 
 
 def test_main_without_ngspice_fails(tmp_path, monkeypatch, capsys):
