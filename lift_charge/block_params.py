@@ -47,10 +47,18 @@ DECKS = ("sharing", "comparator", "noise")
 
 # comparator
 TRIP_RESOLUTION = 10e-6
-TRIP_FIRST = (-0.03, -0.008)
+# The first bracket is 20.4 mV wide, just under 2048 resolutions, so it
+# takes 11 trials (22 mV took 12). TRIM = 0 sat between -20.6 and -14.9 mV
+# at the three corners.
+TRIP_FIRST = (-0.0284, -0.008)
 TRIP_STOP = 50e-9
 TRIP_READ = 48e-9
-TRIM_STEP_GUESS = 0.6e-3
+# Over 27 earlier block runs (three samples and the nominal run at each of
+# tt, ss_cold and ff_hot, some twice), the guesses of trim_bracket missed by
+# up to 0.14 mV on bits 0 to 3, 0.28 mV on bit 4 and 0.34 mV on bit 5. A
+# bracket that misses costs about 7 more trials.
+TRIP_MARGIN = 0.15e-3
+TRIP_MARGIN_PART = 0.02
 DECISION_CLOCK = 4e6
 FIRST_EDGE = 20e-9
 # Input of each decision of the delay run. The first sets OUTP low, and every
@@ -139,6 +147,21 @@ def fit_delay(overdrives, delays):
         raise ParameterError("decision delays at fewer than two overdrives")
     slope, intercept = np.polyfit(logarithm, delays, 1)
     return float(intercept), float(slope)
+
+
+def trim_bracket(offset, steps):
+    """Bracket of the trip point at TRIM = 2^b, b = len(steps), from the searches before it.
+
+    Bit 0 is guessed from the trip at TRIM = 0, which lies about 31.5 steps
+    below the neutral point (the comparator's own offset, sigma 0.95 mV, moves
+    the guess by 0.03 mV), and every later bit as twice the bit below.
+    """
+    if steps:
+        guess = 2 * steps[-1]
+    else:
+        guess = -offset / (2 ** (TRIM_BITS - 1) - 0.5)
+    half_width = TRIP_MARGIN + TRIP_MARGIN_PART * abs(guess)
+    return offset + guess - half_width, offset + guess + half_width
 
 
 def window_mean(time, value, start, stop):
@@ -389,12 +412,7 @@ class Blocks:
             offset = trip(0, *TRIP_FIRST)
             steps = []
             for bit in range(TRIM_BITS):
-                unit = sum(steps) / (2 ** bit - 1) if steps else TRIM_STEP_GUESS
-                guess = offset + unit * 2 ** bit
-                # The carry into bit 5 was 0.5 mV off the binary guess at tt, and a bracket
-                # that misses costs about 8 more trials, so the brackets grow with the bit.
-                half_width = 0.15e-3 + 0.03 * abs(unit) * 2 ** bit
-                steps.append(trip(2 ** bit, guess - half_width, guess + half_width) - offset)
+                steps.append(trip(2 ** bit, *trim_bracket(offset, steps)) - offset)
             self.figures["comparator"]["trip_trials"] = trials.count
             self.figures["comparator"]["retried_trials"] = trials.retries
 

@@ -8,9 +8,10 @@ import pytest
 
 from lift_charge import block_params, spice
 from lift_charge.block_params import (
-    OVERDRIVES, POLARITY, ParameterError, Processes, decision_delays, fit_delay, fit_track, peel, residues,
-    run_decks, values_of, window_mean,
+    OVERDRIVES, POLARITY, TRIP_FIRST, TRIP_RESOLUTION, ParameterError, Processes, decision_delays, fit_delay,
+    fit_track, peel, residues, run_decks, trim_bracket, values_of, window_mean,
 )
+from lift_charge.msb_dnl import transition
 from lift_charge.spice import SimulationError
 
 # unequal weights with a light MSB and a heavy C0, relative to C_H
@@ -290,3 +291,51 @@ def test_main_without_ngspice_fails(tmp_path, monkeypatch, capsys):
 def test_main_without_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert block_params.main([]) == 1
+
+
+# trip brackets
+
+def test_first_trim_bracket_from_the_offset():
+    low, high = trim_bracket(-18.9e-3, [])
+    assert 0.5 * (low + high) == pytest.approx(-18.9e-3 + 0.6e-3, abs=1e-9)
+    assert high - low == pytest.approx(2 * (0.15e-3 + 0.02 * 0.6e-3), rel=1e-9)
+
+
+def test_later_trim_brackets_double_the_bit_below():
+    low, high = trim_bracket(-18.1e-3, [0.60e-3, 1.19e-3, 2.35e-3, 4.68e-3, 9.22e-3])
+    assert 0.5 * (low + high) == pytest.approx(-18.1e-3 + 18.44e-3, abs=1e-9)
+    assert high - low == pytest.approx(2 * (0.15e-3 + 0.02 * 18.44e-3), rel=1e-9)
+
+
+@pytest.mark.parametrize("ratio", [1.96, 2.02])
+def test_trim_brackets_hold_a_comparator_off_binary(ratio):
+    # offset and steps of tt, each bit ratio times the one below, none missed
+    offset, trials = -18.116e-3, []
+    steps = [0.6026e-3 * ratio ** bit for bit in range(6)]
+    found = []
+    for step in steps:
+        trip = offset + step
+        count = [0]
+
+        def decides_high(vd):
+            count[0] += 1
+            return vd >= trip
+
+        low, high = trim_bracket(offset, found)
+        found.append(transition(decides_high, low, high, resolution=TRIP_RESOLUTION) - offset)
+        trials.append(count[0])
+        assert low < trip < high
+    assert found == pytest.approx(steps, abs=TRIP_RESOLUTION)
+    assert max(trials) <= 7
+
+
+def test_first_bracket_takes_eleven_trials():
+    trip = -17.3e-3
+    count = [0]
+
+    def decides_high(vd):
+        count[0] += 1
+        return vd >= trip
+
+    assert transition(decides_high, *TRIP_FIRST, resolution=TRIP_RESOLUTION) == pytest.approx(trip, abs=1e-5)
+    assert count[0] == 11
