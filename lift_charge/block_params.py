@@ -36,10 +36,11 @@ POLARITY = (1, 1, 1, 1, 1, 1, 0, 0, 1)
 STEP_INPUT = 0.25
 RESIDUE_WINDOW = 10e-9
 
-# track-and-hold: 12 samples of a full-scale sine at 7/16 of the rate, after
-# one that settles, in conversions shortened to 8 clock periods
+# track-and-hold: 16 samples of a full-scale sine at 7/16 of the rate, after
+# one that settles, in conversions shortened to 8 clock periods. With 12, the
+# fitted held error moved by up to 0.12 LSB at ss_cold and 500 kS/s.
 SINE_AMPLITUDE = 0.5
-SINE_SAMPLES = 12
+SINE_SAMPLES = 16
 SINE_FREQUENCY = 7 / 16
 SINE_LENGTH = 8
 
