@@ -1,10 +1,9 @@
 """Parameters of the real-number model from block runs on the transistors.
 
 Every deck holds the analog core in the order of sar_adc, so a mismatch sample
-here draws the same devices as the same sample of the whole converter. The DAC,
-the track-and-hold and the comparator's delay are run at each conversion rate,
-and the comparator's trip points and noise once, since they do not depend on
-the clock.
+here draws the same devices as the same sample of the whole converter. The DAC
+and the track-and-hold are run at each conversion rate, and the comparator
+once, since its trip points, noise and delay do not depend on the clock.
 """
 
 import argparse
@@ -12,6 +11,8 @@ import math
 import os
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -36,18 +37,29 @@ STEP_INPUT = 0.25
 RESIDUE_WINDOW = 10e-9
 
 # track-and-hold: 16 samples of a full-scale sine at 7/16 of the rate, after
-# one that settles, in conversions shortened to 8 clock periods
+# one that settles, in conversions shortened to 8 clock periods. With 12, the
+# fitted held error moved by up to 0.12 LSB at ss_cold and 500 kS/s.
 SINE_AMPLITUDE = 0.5
 SINE_SAMPLES = 16
 SINE_FREQUENCY = 7 / 16
 SINE_LENGTH = 8
 
+DECKS = ("sharing", "comparator", "noise")
+
 # comparator
 TRIP_RESOLUTION = 10e-6
-TRIP_FIRST = (-0.03, -0.008)
+# The first bracket is 20.4 mV wide, just under 2048 resolutions, so it
+# takes 11 trials (22 mV took 12). TRIM = 0 sat between -20.6 and -14.9 mV
+# at the three corners.
+TRIP_FIRST = (-0.0284, -0.008)
 TRIP_STOP = 50e-9
 TRIP_READ = 48e-9
-TRIM_STEP_GUESS = 0.6e-3
+# Over 27 earlier block runs (three samples and the nominal run at each of
+# tt, ss_cold and ff_hot, some twice), the guesses of trim_bracket missed by
+# up to 0.14 mV on bits 0 to 3, 0.28 mV on bit 4 and 0.34 mV on bit 5. A
+# bracket that misses costs about 7 more trials.
+TRIP_MARGIN = 0.15e-3
+TRIP_MARGIN_PART = 0.02
 DECISION_CLOCK = 4e6
 FIRST_EDGE = 20e-9
 # Input of each decision of the delay run. The first sets OUTP low, and every
@@ -136,6 +148,21 @@ def fit_delay(overdrives, delays):
         raise ParameterError("decision delays at fewer than two overdrives")
     slope, intercept = np.polyfit(logarithm, delays, 1)
     return float(intercept), float(slope)
+
+
+def trim_bracket(offset, steps):
+    """Bracket of the trip point at TRIM = 2^b, b = len(steps), from the searches before it.
+
+    Bit 0 is guessed from the trip at TRIM = 0, which lies about 31.5 steps
+    below the neutral point (the comparator's own offset, sigma 0.95 mV, moves
+    the guess by 0.03 mV), and every later bit as twice the bit below.
+    """
+    if steps:
+        guess = 2 * steps[-1]
+    else:
+        guess = -offset / (2 ** (TRIM_BITS - 1) - 0.5)
+    half_width = TRIP_MARGIN + TRIP_MARGIN_PART * abs(guess)
+    return offset + guess - half_width, offset + guess + half_width
 
 
 def window_mean(time, value, start, stop):
@@ -230,6 +257,73 @@ class Trials:
         return outp > self.supply / 2
 
 
+class Processes:
+    """The ngspice processes of one block run, so that a deck that fails stops the others."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.started = []
+        self.stopped = False
+
+    def add(self, process):
+        with self.lock:
+            self.started.append(process)
+            if self.stopped:
+                process.kill()
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            for process in self.started:
+                if process.poll() is None:
+                    process.kill()
+                    process.wait()
+
+
+class DeckSession(Session):
+    """A Session whose ngspice is known to processes before its first command."""
+
+    def __init__(self, deck, log, processes):
+        self.processes = processes
+        super().__init__(deck, log)
+
+    def run(self, text):
+        if self.count == 0:
+            self.processes.add(self.process)
+        return super().run(text)
+
+
+def run_decks(jobs):
+    """Run each job in its own thread with one Processes, and return their results in order.
+
+    The first job that fails kills every ngspice of the others, and its error
+    is raised once all threads have ended.
+    """
+    processes = Processes()
+    errors = []
+
+    def guarded(job):
+        try:
+            return job(processes)
+        except BaseException as error:
+            with processes.lock:
+                errors.append(error)
+            processes.stop()
+            raise
+
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(guarded, job) for job in jobs]
+        try:
+            for future in futures:
+                future.exception()
+        except BaseException:
+            processes.stop()
+            raise
+    if errors:
+        raise errors[0]
+    return [future.result() for future in futures]
+
+
 def compose(title, template, header, netlist):
     stdcells = Path(os.environ["PDK_ROOT"]) / STDCELLS
     core = (ROOT / "benches/model_core.sp").read_text()
@@ -242,7 +336,7 @@ class Blocks:
         self.folder = Path(folder)
         self.header, self.netlist = header, netlist
         self.supply = supply
-        self.figures = {}
+        self.figures = {deck: {} for deck in DECKS}
 
     def deck(self, name, title, template):
         path = self.folder / f"{name}.sp"
@@ -262,11 +356,11 @@ class Blocks:
         session.run(f"wrdata {path} {vectors}")
         return read_wrdata(path)
 
-    def sharing(self, rates):
+    def sharing(self, rates, processes=None):
         """DAC capacitances and charges and the track-and-hold fit at each rate."""
         found = {}
         deck = self.deck("model_sharing", "model parameters: sharing sequences and held sine", "model_sharing.sp")
-        with Session(deck, self.folder / "model_sharing.log") as session:
+        with DeckSession(deck, self.folder / "model_sharing.log", processes or Processes()) as session:
             session.run("set noaskquit\nset wr_singlescale\nset wr_vecnames")
             polarity = "\n".join(f"alterparam pol_{k}={bit}" for k, bit in enumerate(POLARITY))
             for rate in rates:
@@ -301,14 +395,14 @@ class Blocks:
             for name in ("c8_unit0_ff", "c0_ff"):
                 if name not in drawn:
                     raise SimulationError(f"no value of {name}")
-                self.figures[name] = drawn[name]
+                self.figures["sharing"][name] = drawn[name]
         return found
 
-    def comparator(self, rates):
-        """Trip point at TRIM = 0, the step of each trim bit and the delay fit at each rate."""
+    def comparator(self, processes=None):
+        """Trip point at TRIM = 0, the step of each trim bit and the delay fit."""
         deck = self.deck("model_comparator", "model parameters: comparator trip points and delays",
                          "model_comparator.sp")
-        with Session(deck, self.folder / "model_comparator.log") as session:
+        with DeckSession(deck, self.folder / "model_comparator.log", processes or Processes()) as session:
             session.run("set noaskquit\nset wr_singlescale\nset wr_vecnames")
             session.run(f"alterparam tclk={1 / DECISION_CLOCK:.9g}")
             trials = Trials(session, self.supply)
@@ -319,39 +413,37 @@ class Blocks:
             offset = trip(0, *TRIP_FIRST)
             steps = []
             for bit in range(TRIM_BITS):
-                unit = sum(steps) / (2 ** bit - 1) if steps else TRIM_STEP_GUESS
-                guess = offset + unit * 2 ** bit
-                # The carry into bit 5 was 0.5 mV off the binary guess at tt, and a bracket
-                # that misses costs about 8 more trials, so the brackets grow with the bit.
-                half_width = 0.15e-3 + 0.03 * abs(unit) * 2 ** bit
-                steps.append(trip(2 ** bit, guess - half_width, guess + half_width) - offset)
-            self.figures["trip_trials"] = trials.count
-            self.figures["retried_trials"] = trials.retries
+                steps.append(trip(2 ** bit, *trim_bracket(offset, steps)) - offset)
+            self.figures["comparator"]["trip_trials"] = trials.count
+            self.figures["comparator"]["retried_trials"] = trials.retries
 
-            delays = {}
-            neutral = offset + steps[TRIM_BITS - 1]
+            # One delay run at 4 MHz serves both rates. The same run at 8 MHz
+            # gave a fit within 0.04 ns of it at tt, ss_cold and ff_hot. Its
+            # maximum step stays at 0.2 ns, because 0.5 ns took 10% off the
+            # regeneration constant at tt.
+            period = 1 / DECISION_CLOCK
             levels = "\n".join(f"alterparam d{index}={level:.9g}" for index, level in enumerate(OVERDRIVES, start=1))
-            for rate in rates:
-                period = 1 / (CYCLES * rate)
-                session.run(f"alterparam tclk={period:.9g}\n{levels}\nreset")
-                trials.set_input(neutral)
-                trials.set_code(2 ** (TRIM_BITS - 1))
-                stop = FIRST_EDGE + (len(OVERDRIVES) - 0.5) * period
-                self.transient(session, stop, 0.2e-9)
-                columns = self.record(session, f"delay_{rate / 1e3:g}k", "v(OUTP) v(OUTN)")
-                measured = decision_delays(column(columns, "time"), column(columns, "outp"),
-                                           column(columns, "outn"), self.supply / 2, period)
-                delays[rate] = (measured, fit_delay(OVERDRIVES[1:], measured))
+            session.run(f"alterparam tclk={period:.9g}\n{levels}\nreset")
+            trials.set_input(offset + steps[TRIM_BITS - 1])
+            trials.set_code(2 ** (TRIM_BITS - 1))
+            self.transient(session, FIRST_EDGE + (len(OVERDRIVES) - 0.5) * period, 0.2e-9)
+            columns = self.record(session, "delay", "v(OUTP) v(OUTN)")
+            measured = decision_delays(column(columns, "time"), column(columns, "outp"), column(columns, "outn"),
+                                       self.supply / 2, period)
+            delays = measured, fit_delay(OVERDRIVES[1:], measured)
         return offset, steps, delays
 
-    def noise(self):
+    def noise(self, processes=None):
         deck = self.deck("model_noise", "model parameters: comparator noise", "model_noise.sp")
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
-        (self.folder / "model_noise.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise SimulationError(f"ngspice exited with {result.returncode} on the noise deck")
-        found = values_of(result.stdout.splitlines(), ["input_noise_mv", "integration_ns"])
-        self.figures["integration_ns"] = found["integration_ns"]
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE, text=True)
+        (processes or Processes()).add(process)
+        stdout, stderr = process.communicate()
+        (self.folder / "model_noise.log").write_text(stdout + stderr)
+        if process.returncode != 0:
+            raise SimulationError(f"ngspice exited with {process.returncode} on the noise deck")
+        found = values_of(stdout.splitlines(), ["input_noise_mv", "integration_ns"])
+        self.figures["noise"]["integration_ns"] = found["integration_ns"]
         return found["input_noise_mv"] * 1e-3
 
 
@@ -366,18 +458,26 @@ def measure_blocks(folder, rates=RATES, header=None, netlist=None, supply=None):
                     header or environment["SIGNOFF_HEADER"],
                     netlist or environment["SIGNOFF_NETLIST"],
                     float(supply if supply is not None else environment["SIGNOFF_VDDD"]))
-    sharing = blocks.sharing(rates)
-    offset, steps, delays = blocks.comparator(rates)
-    noise = blocks.noise()
+    # Each deck is its own ngspice, so the three run side by side and a block
+    # run takes as long as its longest deck.
+    sharing, comparator, noise = run_decks([lambda processes: blocks.sharing(rates, processes),
+                                            blocks.comparator, blocks.noise])
+    offset, steps, (measured, (delay, regeneration)) = comparator
 
-    parameters, figures = {}, dict(blocks.figures)
+    parameters, figures = {}, {}
+    for deck in DECKS:
+        figures.update(blocks.figures[deck])
     figures["comparator_offset_mv"] = 1e3 * offset
     for bit, step in enumerate(steps):
         figures[f"trim_step_{bit}_mv"] = 1e3 * step
     figures["comparator_noise_mv"] = 1e3 * noise
+    for overdrive, value in zip(OVERDRIVES[1:], measured):
+        output = "outp" if overdrive > 0 else "outn"
+        figures[f"decision_{output}_{1e6 * abs(overdrive):.0f}uv_ns"] = 1e9 * value
+    figures["comparator_delay_ns"] = 1e9 * delay
+    figures["comparator_regeneration_ns"] = 1e9 * regeneration
     for rate in rates:
         capacitances, charges, track, residual = sharing[rate]
-        measured, (delay, regeneration) = delays[rate]
         values = {"vref": VREF, "sample_rate": rate}
         for k in range(CAPACITORS):
             values[f"dac_capacitance_{k}"] = capacitances[k]
@@ -399,11 +499,6 @@ def measure_blocks(folder, rates=RATES, header=None, netlist=None, supply=None):
         figures[f"track_delay_{tag}_ns"] = 1e9 * track["track_delay"]
         figures[f"track_delay_square_{tag}_ns"] = 1e9 * track["track_delay_square"]
         figures[f"track_fit_residual_{tag}_mv"] = 1e3 * residual
-        for overdrive, value in zip(OVERDRIVES[1:], measured):
-            output = "outp" if overdrive > 0 else "outn"
-            figures[f"decision_{tag}_{output}_{1e6 * abs(overdrive):.0f}uv_ns"] = 1e9 * value
-        figures[f"comparator_delay_{tag}_ns"] = 1e9 * delay
-        figures[f"comparator_regeneration_{tag}_ns"] = 1e9 * regeneration
     return parameters, figures
 
 
