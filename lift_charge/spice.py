@@ -27,7 +27,13 @@ class Session:
         self.process = subprocess.Popen(
             ["ngspice", "-p", str(deck)], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.run("echo ready")
+        try:
+            self.run("echo ready")
+        except SimulationError:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+            raise
 
     def run(self, text):
         """Send commands and return ngspice's lines up to a marker echoed after them."""
