@@ -470,6 +470,14 @@ shared the machine, so they bound the CPU from above.
      - about 1 s
      - priced as logic_bench
 
+The three block decks (sharing and held sine, comparator trip points and
+delay, noise) now run side by side as three ngspice processes, and one delay
+run at 4 MHz serves both rates. ``signoff sim runs/model_params.toml
+model_params --corner tt`` took 326 CPU-seconds and 2 min 56 s of wall time,
+against 481 s and 8 min 1 s before, and 475 s and 3 min 56 s at ss_cold on a
+loaded machine (commit ffc3c7b). This matters most for the DAC unit fault,
+which signoff runs on two of the eight cores.
+
 That adds about 195 CPU-minutes to the run. The circuit fault that moves a
 model figure could only be aimed at enob_250k, because offset_agreement
 compares the model with the same transistors and so does not move when both
