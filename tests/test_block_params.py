@@ -6,13 +6,14 @@ import threading
 import numpy as np
 import pytest
 
-from lift_charge import block_params, spice
+from lift_charge import block_params
 from lift_charge.block_params import (
     OVERDRIVES, POLARITY, TRIP_FIRST, TRIP_RESOLUTION, ParameterError, Processes, decision_delays, fit_delay,
     fit_track, peel, residues, run_decks, trim_bracket, values_of, window_mean,
 )
 from lift_charge.msb_dnl import transition
 from lift_charge.spice import SimulationError
+from tests.fake_ngspice import failing_ngspice
 
 # unequal weights with a light MSB and a heavy C0, relative to C_H
 CAPACITANCES = [0.00104, 0.00197, 0.00392, 0.00790, 0.01571, 0.03152, 0.06288, 0.12590, 0.25050]
@@ -264,15 +265,7 @@ def test_deck_started_after_a_failure_is_killed():
 
 
 def test_session_that_fails_to_start_is_killed(tmp_path, monkeypatch):
-    # sh stands in for ngspice: it prints an error on loading, then answers the echoes
-    children = []
-    popen = subprocess.Popen
-
-    def start(arguments, **options):
-        children.append(popen(["sh", "-c", "echo 'Error: no such model'; exec sh"], **options))
-        return children[-1]
-
-    monkeypatch.setattr(spice.subprocess, "Popen", start)
+    children = failing_ngspice(monkeypatch)
     with pytest.raises(SimulationError, match="no such model"):
         run_decks([lambda processes: block_params.DeckSession("deck.sp", tmp_path / "deck.log", processes)])
     assert children[0].poll() is not None and children[0].returncode < 0
