@@ -482,3 +482,46 @@ That adds about 195 CPU-minutes to the run. The circuit fault that moves a
 model figure could only be aimed at enob_250k, because offset_agreement
 compares the model with the same transistors and so does not move when both
 are built from the faulty netlist.
+
+The whole run after the CI time-out
+-----------------------------------
+
+With the model, logic and fault benches added, the sign-off run of commit
+bae8359 outgrew CI's two hours (see the failure note on the sign-off run
+time). After the changes above, ``.ci/run`` in a fresh clone of commit 548e15c
+(``d=$(mktemp -d); git clone -q . $d/main; cp -r ../shared $d/shared; cd
+$d/main && CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run``) exited
+0, with SIGNOFF PASS for both configurations. A full ``pytest`` ran beside it
+for 12 minutes at low priority.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Run of bae8359
+     - Run of 548e15c
+   * - whole ``.ci/run``, wall time
+     - over 7200 s (stopped)
+     - 5084 s
+   * - whole ``.ci/run``, CPU
+     -
+     - 565 CPU-minutes
+   * - converter spec items, wall time
+     - 5548 s
+     - 3901 s
+   * - planted faults, wall time
+     - about 2100 s (estimated, stopped at 1700 s)
+     - 1028 s
+   * - longest msb_dnl sample (ss_cold sample 1), wall time
+     - 4355 s, 42.4 conversions
+     - 2914 s, 35.9 conversions
+   * - offset_agreement, wall time a corner
+     - 1522 to 2021 s, 11 to 16 conversions
+     - 936 to 1002 s, 8 to 9 conversions
+   * - model_enob, wall time a corner-sample
+     - 402 to 489 s
+     - 311 to 378 s
+
+That is still well over the plan's hour and the specification's aim of 30
+minutes. msb_dnl remains the largest item.
+

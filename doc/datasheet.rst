@@ -119,8 +119,8 @@ estimate from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in a transient. Rows with samples are fixed-seed mismatch
 runs, and the figure given is the worst sample.
 
-Figures marked CI7 come from the sign-off run of ``.ci/run`` in a clean clone
-of commit bae8359, and figures marked CI from the same run of commit b71dfcc,
+Figures marked CI8 come from the sign-off run of ``.ci/run`` in a clean clone
+of commit 548e15c, and figures marked CI from the same run of commit b71dfcc,
 whose circuits are unchanged since.
 
 .. list-table::
@@ -141,26 +141,26 @@ whose circuits are unchanged since.
      -
      -
    * - ENOB, 95% full-scale sine near Nyquist, 250 kS/s, 2^14-point FFT, after trim
-     - 9.657 bit
-     - 9.810 bit
-     - 9.862 bit
-     - ≥ 8.8 bit
-     - model, 3 samples
-     - model_enob, CI7
-   * - ENOB as above at 500 kS/s (stretch)
-     - 9.045 bit
-     - 9.811 bit
+     - 9.647 bit
+     - 9.812 bit
      - 9.857 bit
      - ≥ 8.8 bit
      - model, 3 samples
-     - model_enob, CI7
+     - model_enob, CI8
+   * - ENOB as above at 500 kS/s (stretch)
+     - 9.043 bit
+     - 9.815 bit
+     - 9.856 bit
+     - ≥ 8.8 bit
+     - model, 3 samples
+     - model_enob, CI8
    * - Transfer offset at TRIM 110000, model against transistors
      - 0.500 LSB
-     - 0.625 LSB
+     - 0.563 LSB
      - 0.625 LSB
      - within 1 LSB
      - model and transistors
-     - offset_agreement, CI7
+     - offset_agreement, CI8
    * - Largest distance of 8 DC codes from the best-fit line
      - 0.393 LSB
      - 0.393 LSB
@@ -176,12 +176,12 @@ whose circuits are unchanged since.
      - transistors
      - dc_linearity, CI
    * - DNL of codes 511 and 512 after the production trim, 2 samples
-     - 0.024 LSB
-     - 0.212 LSB
-     - 0.354 LSB
+     - 0.044 LSB
+     - 0.217 LSB
+     - 0.387 LSB
      - ≤ 0.5 LSB
      - transistors
-     - msb_dnl, CI
+     - msb_dnl, CI8
    * - Comparator offset after trim, 8 samples
      -
      - 0.27 mV
@@ -251,14 +251,14 @@ whose circuits are unchanged since.
      -
      - 0, 0
      - logic in Icarus
-     - logic_bench, CI7
+     - logic_bench, CI8
    * - Logic after the OpenROAD flow at 8 MHz with a 5% derate: route violations, worst setup and hold slack over the slow and fast corners
      -
      - 0, 11.63 ns, 0.123 ns
      -
      - 0, ≥ 0, ≥ 0
      - routed logic
-     - logic_flow, CI7
+     - logic_flow, CI8
 
 The comparator's offset before trim has a sigma of 0.95 mV over 8 samples,
 well inside the trim range. The offset at the corner with the code trimmed

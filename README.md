@@ -59,8 +59,8 @@ standard cells at the logic boundary and estimated wire loads, and the logic
 runs through d_cosim. The ENOB rows come from the real-number model (model/),
 whose parameters come from block runs on those transistors at the same corner
 and sample, and its comparator noise is an estimate from .noise. Rows marked
-CI7 were printed by the sign-off run of `.ci/run` in a clean clone of commit
-bae8359, the other rows by the same run of commit b71dfcc
+CI8 were printed by the sign-off run of `.ci/run` in a clean clone of commit
+548e15c, the other rows by the same run of commit b71dfcc
 (`signoff run signoff/lift_charge.toml`, and `signoff run
 signoff/comparator.toml` for the comparator alone). Rows with samples are
 fixed-seed mismatch runs. doc/datasheet.rst gives the same figures for a chip
@@ -71,12 +71,12 @@ integrator.
 | codes for -450 to +450 mV in steps of 128.6 mV | | 52, 183, 315, 446, 577, 709, 840, 971 | dc_linearity | tt |
 | largest distance from the best-fit line (convert_tt, dc_linearity) | ≤ 2 LSB | 0.393 / 0.393 / 0.429 LSB | dc_linearity | tt / ss_cold / ff_hot |
 | slope against 1022 codes per volt (own row) | within 1% | 0.06 / 0.19 / 0.52% | dc_linearity | tt / ss_cold / ff_hot |
-| largest DNL magnitude of codes 511 and 512 after the production trim, 2 samples | ≤ 0.5 LSB | 0.024, 0.212 / 0.120, 0.209 / 0.113, 0.354 LSB | msb_dnl | tt / ss_cold / ff_hot |
-| ENOB, 95% full-scale sine near Nyquist, 250 kS/s, 2^14-point FFT, after the production trim on the model, 3 samples (CI7) | ≥ 8.8 bit | at least 9.810 / 9.797 / 9.657 bit | model_enob | tt / ss_cold / ff_hot |
-| ENOB as above at 500 kS/s (stretch, CI7) | ≥ 8.8 bit | at least 9.811 / 9.045 / 9.704 bit | model_enob | tt / ss_cold / ff_hot |
-| transfer offset at TRIM 110000, model against transistors (CI7) | within 1 LSB | 0.625 / 0.500 / 0.500 LSB, the transistors 0.49 to 0.61 mV below the model | offset_agreement | tt / ss_cold / ff_hot |
-| logic testbench failures, outputs unknown after reset (CI7) | 0, 0 | 0, 0 | logic_bench | none |
-| sar_logic after the stock OpenROAD flow at 8 MHz with 5% derate: route violations, worst setup and hold slack over slow and fast (CI7) | 0, ≥ 0, ≥ 0 | 0, 11.63 ns, 0.123 ns | logic_flow | slow and fast Liberty |
+| largest DNL magnitude of codes 511 and 512 after the production trim, 2 samples (CI8) | ≤ 0.5 LSB | 0.044, 0.217 / 0.130, 0.195 / 0.078, 0.387 LSB | msb_dnl | tt / ss_cold / ff_hot |
+| ENOB, 95% full-scale sine near Nyquist, 250 kS/s, 2^14-point FFT, after the production trim on the model, 3 samples (CI8) | ≥ 8.8 bit | at least 9.812 / 9.799 / 9.647 bit | model_enob | tt / ss_cold / ff_hot |
+| ENOB as above at 500 kS/s (stretch, CI8) | ≥ 8.8 bit | at least 9.815 / 9.043 / 9.706 bit | model_enob | tt / ss_cold / ff_hot |
+| transfer offset at TRIM 110000, model against transistors (CI8) | within 1 LSB | 0.563 / 0.500 / 0.625 LSB, the transistors 0.49 to 0.61 mV below the model | offset_agreement | tt / ss_cold / ff_hot |
+| logic testbench failures, outputs unknown after reset (CI8) | 0, 0 | 0, 0 | logic_bench | none |
+| sar_logic after the stock OpenROAD flow at 8 MHz with 5% derate: route violations, worst setup and hold slack over slow and fast (CI8) | 0, ≥ 0, ≥ 0 | 0, 11.63 ns, 0.123 ns | logic_flow | slow and fast Liberty |
 | MSB weight error without mismatch (own row) | within 0.1 LSB | 0.026 / 0.006 / 0.013 LSB | dac_weights | tt / ss_cold / ff_hot |
 | first valid code after power-down | ≤ 2 periods | 1.069 periods at each corner | wake | tt / ss_cold / ff_hot |
 | VDDA plus VREF current at 250 kS/s | ≤ 10 µA | 4.61 µA (VDDA 3.33, VREF 1.28) | supply_current | tt |
@@ -144,9 +144,11 @@ configuration in signoff/ (the converter's, of kind models, and the drawn
 comparator's, of kind analog), and prints `signoff/pending`.
 
 The production trim on the transistors (the row msb_dnl_trimmed) runs in the
-sign-off run, two samples at each corner, and sets its wall time at about an
-hour. `make msb-dnl` runs a longer reference trim, which also measures both
-neighbours of the kept code, outside CI.
+sign-off run, two samples at each corner, and its longest sample took 49
+minutes in the last clean-clone run. The whole `.ci/run` of commit 548e15c
+took 1 h 25 min on 8 cores (CPU budget, the whole run after the CI
+time-out). `make msb-dnl` runs a longer reference trim, which also measures
+both neighbours of the kept code, outside CI.
 
 ## Contents
 
