@@ -16,8 +16,9 @@ MSB_STOP = 2.45e-6
 MSB_READ = 2.4e-6
 
 # XSPICE cuts trtol to 1 for every device once the logic is in the deck. We
-# set it back to 7 for the transistors, which halves the CPU of a conversion,
-# and run a trial that stalls again at trtol 1, where the benches run through.
+# set it back to 7 for the transistors, which took a third off the CPU of a
+# conversion at tt, and run a trial that stalls again at trtol 1, where the
+# benches run through.
 TRTOL = 7
 FALLBACK_TRTOL = 1
 
