@@ -82,7 +82,7 @@ crossings: setup all
 			> build/crossings/$$bench.$$corner.log 2>&1; then result=ran; else result=FAILED; fi; \
 		echo "$$result $$bench $$corner" >> build/crossings/summary.txt; \
 	done; done
-	if $(SIGNOFF) sim runs/crossings.toml dc_linearity --corner ss_cold --at fclk=8e6 \
+	if $(SIGNOFF) sim runs/crossings.toml dc_linearity_deck --corner ss_cold --at fclk=8e6 \
 		--out build/crossings/dc_linearity_8mhz.ss_cold > build/crossings/dc_linearity_8mhz.ss_cold.log 2>&1; \
 		then result=ran; else result=FAILED; fi; echo "$$result dc_linearity_8mhz ss_cold" >> build/crossings/summary.txt
 	grep -h "^row " build/crossings/*.log >> build/crossings/summary.txt || true

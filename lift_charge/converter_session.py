@@ -1,6 +1,9 @@
-"""The whole converter in one ngspice process, one conversion from power-down a trial."""
+"""The whole converter, one conversion from power-down a trial, each trial in an ngspice of its own."""
 
 import os
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from lift_charge.measure import MeasurementError, column, decode_codes, read_wrdata
@@ -15,12 +18,20 @@ FULL_STOP = 5.2e-6
 MSB_STOP = 2.45e-6
 MSB_READ = 2.4e-6
 
-# XSPICE cuts trtol to 1 for every device once the logic is in the deck. We
-# set it back to 7 for the transistors, which took a third off the CPU of a
-# conversion at tt, and run a trial that stalls again at trtol 1, where the
-# benches run through.
-TRTOL = 7
-FALLBACK_TRTOL = 1
+
+@dataclass(frozen=True)
+class Tolerances:
+    trtol: int
+    max_step: float
+
+
+# XSPICE cuts trtol to 1 for every device once the logic is in the deck. A
+# trial first runs with the transistors' own trtol of 7, which takes a third
+# off the CPU of a conversion, and the kit's models now and then stall there in
+# a regenerating latch. A stalled trial then runs again in a fresh ngspice at
+# trtol 1, where the plain decks run through, and at worst with a finer
+# maximum step.
+ATTEMPTS = (Tolerances(7, 20e-9), Tolerances(1, 20e-9), Tolerances(1, 5e-9))
 
 STIMULUS = """
 vrst rst_src 0 pwl(0 0 0.6u 0 0.601u {vddd})
@@ -32,87 +43,168 @@ vinn inn_src 0 {cm-vd/2}
 """
 
 
-def converter_deck(header, netlist):
+def converter_deck(header, netlist, stimulus=STIMULUS, parameters=""):
     fixture = (ROOT / "benches/converter_fixture.spice").read_text()
     top = (ROOT / "cells/sar_adc.spice").read_text()
     fixture = fixture.replace(".include $ROOT/cells/sar_adc.spice", top)
     fixture = fixture.replace("$ROOT", str(ROOT))
     stdcells = Path(os.environ["PDK_ROOT"]) / STDCELLS
     return (f"converter trial deck\n.include {header}\n.include {netlist}\n.include {stdcells}\n"
-            f"{fixture}\n{STIMULUS}\n.end\n")
+            f"{fixture}\n{stimulus}\n{parameters}\n.end\n")
+
+
+def run_attempts(start, setup, stop, attempts=ATTEMPTS, on_retry=None):
+    """Run one transient to stop, each attempt in a fresh session, until one runs through.
+
+    start(tolerances, attempt) opens a session, setup(session) sends what comes
+    before the transient. Returns the session that ran through, still open.
+    """
+    for index, tolerances in enumerate(attempts):
+        session = start(tolerances, index)
+        try:
+            session.run(f"option xtrtol={tolerances.trtol}")
+            setup(session)
+            session.run(f"tran 1n {stop:g} 0 {tolerances.max_step:g} uic")
+            return session
+        except TimestepError:
+            session.close()
+            if index + 1 == len(attempts):
+                raise
+            if on_retry:
+                on_retry()
+        except BaseException:
+            session.close()
+            raise
+    raise SimulationError("no tolerances to run with")
 
 
 class Converter:
-    """Codes of DC inputs, each from a fresh start out of power-down."""
+    """Codes of DC inputs, each from a fresh start out of power-down.
 
-    def __init__(self, folder, header, netlist, supply):
+    Every trial starts its own ngspice from the same deck and seed, so a trial
+    sees the same mismatch draws and carries nothing over from the trials
+    before it. Up to workers trials run at once.
+    """
+
+    def __init__(self, folder, header, netlist, supply, workers=1, stimulus=STIMULUS, name="converter_trial"):
         self.folder = Path(folder)
+        self.header, self.netlist = header, netlist
         self.supply = supply
-        deck = self.folder / "converter_trial.sp"
-        deck.write_text(converter_deck(header, netlist))
-        self.session = Session(deck, self.folder / "converter_trial.log")
-        self.session.run("set noaskquit\nset wr_singlescale\nset wr_vecnames")
-        self.session.run(f"option xtrtol={TRTOL}")
+        self.stimulus, self.name = stimulus, name
+        self.slots = threading.BoundedSemaphore(workers)
+        self.workers = workers
+        self.lock = threading.Lock()
+        self.trials = 0
         self.conversions = 0.0
         self.retries = 0
 
-    def prepare(self, vd, trim_code, temperature):
-        self.session.run(f"alterparam vd={vd:.9g}\nalterparam trim_code={trim_code}\nreset\n"
-                         f"option temp={temperature:g}")
+    def deck(self, number, parameters):
+        """The trial's own deck, so that a fresh ngspice needs no alterparam and reset."""
+        path = self.folder / f"trial{number:04d}.sp"
+        path.write_text(converter_deck(self.header, self.netlist, self.stimulus, parameters))
+        return path
 
-    def transient(self, stop):
-        try:
-            self.session.run(f"tran 1n {stop:g} 0 20n uic")
-            return
-        except TimestepError:
+    def retried(self):
+        with self.lock:
             self.retries += 1
-        # The kit's models now and then stall in a regenerating latch. The same
-        # trial at trtol 1 goes through, and at worst with a finer maximum step.
-        self.session.run(f"option xtrtol={FALLBACK_TRTOL}")
-        try:
-            self.session.run(f"tran 1n {stop:g} 0 20n uic")
-        except TimestepError:
-            self.session.run(f"tran 1n {stop:g} 0 5n uic")
-        finally:
-            self.session.run(f"option xtrtol={TRTOL}")
+
+    def run(self, setup, stop, read, parameters=""):
+        """One transient to stop in fresh sessions, then read(session, number) on the one that ran through."""
+        with self.slots:
+            with self.lock:
+                self.trials += 1
+                number = self.trials
+
+            deck = self.deck(number, parameters)
+
+            def start(tolerances, attempt):
+                return Session(deck, self.folder / f"trial{number:04d}.{attempt}.log")
+
+            session = run_attempts(start, setup, stop, on_retry=self.retried)
+            try:
+                return read(session, number)
+            finally:
+                session.close()
+
+    def trial(self, vd, trim_code, temperature, stop, read):
+        """A conversion of vd at trim_code and temperature, run to stop."""
+        def setup(session):
+            session.run(f"set noaskquit\nset wr_singlescale\nset wr_vecnames\noption temp={temperature:g}")
+
+        # the last definition of a parameter holds throughout the deck
+        parameters = f".param vd={vd:.9g} trim_code={int(trim_code)}"
+        return self.run(setup, stop, read, parameters)
 
     def code(self, vd, trim_code, temperature):
-        self.prepare(vd, trim_code, temperature)
-        self.transient(FULL_STOP)
-        record = self.folder / "trial.txt"
-        bits = " ".join(f"v(CODE{weight})" for weight in range(10))
-        self.session.run(f"wrdata {record} v(DONE) {bits}")
-        columns = read_wrdata(record)
-        codes = decode_codes(column(columns, "time"), column(columns, "done"),
-                             [column(columns, f"code{weight}") for weight in range(10)], self.supply)
+        def read(session, number):
+            record = self.folder / f"trial{number:04d}.txt"
+            bits = " ".join(f"v(CODE{weight})" for weight in range(10))
+            session.run(f"wrdata {record} v(DONE) {bits}")
+            columns = read_wrdata(record)
+            record.unlink()
+            return decode_codes(column(columns, "time"), column(columns, "done"),
+                                [column(columns, f"code{weight}") for weight in range(10)], self.supply)
+
+        codes = self.trial(vd, trim_code, temperature, FULL_STOP, read)
         if len(codes) != 1:
             raise MeasurementError(f"expected one code at vd={vd}, found {len(codes)}")
-        self.conversions += 1
+        with self.lock:
+            self.conversions += 1
         return codes[0][1]
 
     def msb(self, vd, trim_code, temperature):
         """The first decision alone, read from the comparator when it is stored."""
-        self.prepare(vd, trim_code, temperature)
-        self.transient(MSB_STOP)
-        level = self.session.value("msb_level", f"meas tran msb_level find v(xdut.outp) at={MSB_READ:g}")
+        def read(session, number):
+            return session.value("msb_level", f"meas tran msb_level find v(xdut.outp) at={MSB_READ:g}")
+
+        level = self.trial(vd, trim_code, temperature, MSB_STOP, read)
         if 0.3 * self.supply < level < 0.7 * self.supply:
             raise SimulationError(f"comparator output {level:.3f} V is no decision at vd={vd}")
-        self.conversions += MSB_STOP / FULL_STOP
+        with self.lock:
+            self.conversions += MSB_STOP / FULL_STOP
         return level > self.supply / 2
+
+    def record(self, stop, vectors, path):
+        """The deck's own stimulus run to stop, and vectors written to path."""
+        def setup(session):
+            session.run("set noaskquit\nset wr_singlescale\nset wr_vecnames")
+
+        def read(session, number):
+            session.run(f"wrdata {path} {' '.join(vectors)}")
+            return path
+
+        return self.run(setup, stop, read)
 
     def drawn_capacitors(self):
         """One unit of C8 and C0 as the kit drew them for this sample, in fF.
 
         dac_weights prints the same two, so the two benches can be shown to
-        see the same mismatch draws. It needs a transient run before it.
+        see the same mismatch draws.
         """
-        found = self.session.values(
-            "let c8_unit0_ff = @c.xdut.xdac.xc8_0.c1[capacitance] * 1e15\n"
-            "let c0_ff = @c.xdut.xdac.xc0_0.c1[capacitance] * 1e15\n"
-            "print c8_unit0_ff c0_ff")
+        def read(session, number):
+            return session.values(
+                "let c8_unit0_ff = @c.xdut.xdac.xc8_0.c1[capacitance] * 1e15\n"
+                "let c0_ff = @c.xdut.xdac.xc0_0.c1[capacitance] * 1e15\n"
+                "print c8_unit0_ff c0_ff")
+
+        found = self.trial(0.0, 32, 27.0, 2e-9, read)
         if "c8_unit0_ff" not in found or "c0_ff" not in found:
             raise SimulationError("no drawn capacitor values")
         return found["c8_unit0_ff"], found["c0_ff"]
 
+    def concurrently(self, *jobs):
+        """Run the jobs side by side and return their results in order.
+
+        Each job makes its own trials, which still wait for a free worker. The
+        first error is raised once every job has ended.
+        """
+        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+            futures = [pool.submit(job) for job in jobs]
+            errors = [future.exception() for future in futures]
+        for error in errors:
+            if error is not None:
+                raise error
+        return [future.result() for future in futures]
+
     def close(self):
-        self.session.close()
+        pass

@@ -13,7 +13,7 @@ import sys
 from lift_charge.converter_session import Converter
 from lift_charge.measure import MeasurementError
 from lift_charge.spice import SimulationError
-from trim.procedure import TrimError, Widths, estimate_offset, production_trim, walk_to_smallest
+from trim.procedure import CODES, TrimError, Widths, estimate_offset, production_trim, walk_to_smallest
 
 ALPHA = 2
 VREF = 1.0
@@ -30,9 +30,13 @@ TRIM_STEP = 0.6e-3
 T512_FIRST = 1.0
 T512_NEAR = 0.75
 T512_NEXT_CODE = 0.375
-NEIGHBOUR_NEAR = (0.25, 1.75)
+NEIGHBOUR_FIRST = 0.5
 NEIGHBOUR_NEXT_CODE = 0.25
 NEIGHBOUR_TEMPERATURE = 0.375
+
+# T511 and T513 are searched side by side, and the code width's two
+# conversions beside the last search
+WORKERS = 3
 
 # code width from two conversions near the ends of the range
 WIDTH_INPUT = 0.45
@@ -83,6 +87,10 @@ class MidScale:
             self.shorted[code] = self.converter.msb(0.0, code, TRIM_TEMPERATURE)
         return self.shorted[code]
 
+    def end_codes(self):
+        """CODE9 of both end codes, which the threshold search asks first, side by side."""
+        self.converter.concurrently(lambda: self.msb_shorted(0), lambda: self.msb_shorted(CODES - 1))
+
     def transitions(self, code, temperature):
         if (code, temperature) not in self.found:
             self.found[code, temperature] = self.search(code, temperature)
@@ -111,7 +119,8 @@ class MidScale:
 
         The MSB is decided on the held input alone, so T512 moves with the
         comparator offset, while T511 and T513 are decided with the whole array
-        shared and move by (1 + 1/alpha) times as much.
+        shared and move by (1 + 1/alpha) times as much. With nothing measured
+        yet, T512 itself gives the offset.
         """
         same = sorted((abs(other - code), other) for (other, t) in self.found if t == temperature)
         if same:
@@ -119,8 +128,8 @@ class MidScale:
         elif (code, TRIM_TEMPERATURE) in self.found:
             reference, half = self.found[code, TRIM_TEMPERATURE], NEIGHBOUR_TEMPERATURE * VLSB
         else:
-            near, far = NEIGHBOUR_NEAR[0] * VLSB, NEIGHBOUR_NEAR[1] * VLSB
-            return (t512 - far, t512 - near), (t512 + near, t512 + far)
+            centre, half = (1 + 1 / ALPHA) * t512, NEIGHBOUR_FIRST * VLSB
+            return (centre - VLSB - half, centre - VLSB + half), (centre + VLSB - half, centre + VLSB + half)
         t511, old_t512, t513 = reference
         shift = (1 + 1 / ALPHA) * (t512 - old_t512)
         return (t511 + shift - half, t511 + shift + half), (t513 + shift - half, t513 + shift + half)
@@ -136,8 +145,9 @@ class MidScale:
         low, high, known = self.t512_bracket(code, temperature)
         t512 = transition(lambda vd: converter.msb(vd, code, temperature), low, high, known)
         below, above = self.neighbour_brackets(code, temperature, t512)
-        t511 = transition(lambda vd: converter.code(vd, code, temperature) >= 511, *below)
-        t513 = transition(lambda vd: converter.code(vd, code, temperature) >= 513, *above)
+        t511, t513 = converter.concurrently(
+            lambda: transition(lambda vd: converter.code(vd, code, temperature) >= 511, *below),
+            lambda: transition(lambda vd: converter.code(vd, code, temperature) >= 513, *above))
         return t511, t512, t513
 
     def widths(self, code, temperature):
@@ -147,8 +157,8 @@ class MidScale:
 
 def code_width(converter, code, temperature):
     """The converter's mean code width at this corner, from two conversions."""
-    bottom = converter.code(-WIDTH_INPUT, code, temperature)
-    top = converter.code(WIDTH_INPUT, code, temperature)
+    bottom, top = converter.concurrently(lambda: converter.code(-WIDTH_INPUT, code, temperature),
+                                         lambda: converter.code(WIDTH_INPUT, code, temperature))
     if top <= bottom:
         raise MeasurementError(f"codes {bottom} and {top} at -{WIDTH_INPUT} and +{WIDTH_INPUT} V do not rise")
     return 2 * WIDTH_INPUT / (top - bottom)
@@ -158,9 +168,10 @@ def main(full=False):
     folder = os.environ["SIGNOFF_DIR"]
     temperature = float(os.environ["SIGNOFF_TEMP"])
     converter = Converter(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                          float(os.environ["SIGNOFF_VDDD"]))
+                          float(os.environ["SIGNOFF_VDDD"]), workers=WORKERS)
     try:
         mid_scale = MidScale(converter)
+        mid_scale.end_codes()
         result = production_trim(mid_scale.msb_shorted, lambda code: mid_scale.widths(code, TRIM_TEMPERATURE),
                                  ALPHA, VLSB, RESOLUTION, TRIM_STEP)
         trim_conversions = converter.conversions
@@ -170,9 +181,9 @@ def main(full=False):
                 return estimate_offset(mid_scale.widths(code, TRIM_TEMPERATURE), ALPHA, VLSB, RESOLUTION)
             kept = walk_to_smallest(estimate, result.code)
             result.estimates.update({code: estimate(code) for code, _ in mid_scale.found if code not in result.estimates})
+        (t511, t512, t513), width = converter.concurrently(lambda: mid_scale.transitions(kept, temperature),
+                                                           lambda: code_width(converter, kept, temperature))
         widths = mid_scale.widths(kept, temperature)
-        t511, t512, t513 = mid_scale.transitions(kept, temperature)
-        width = code_width(converter, kept, temperature)
         c8_unit, c0 = converter.drawn_capacitors()
     finally:
         converter.close()

@@ -40,13 +40,14 @@ def main():
                     for code in CODES}
 
     converter = Converter(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                          float(os.environ["SIGNOFF_VDDD"]))
-    try:
-        measured = {code: transition(lambda vd, code=code: converter.code(vd, TRIM_CODE, temperature) >= code,
-                                     modelled[code] - BRACKET, modelled[code] + BRACKET, resolution=RESOLUTION)
-                    for code in CODES}
-    finally:
-        converter.close()
+                          float(os.environ["SIGNOFF_VDDD"]), workers=len(CODES))
+
+    def search(code):
+        return transition(lambda vd: converter.code(vd, TRIM_CODE, temperature) >= code,
+                          modelled[code] - BRACKET, modelled[code] + BRACKET, resolution=RESOLUTION)
+
+    found = converter.concurrently(*[lambda code=code: search(code) for code in CODES])
+    measured = dict(zip(CODES, found))
 
     model_offset = 0.5 * sum(modelled.values())
     transistor_offset = 0.5 * sum(measured.values())

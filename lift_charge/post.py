@@ -48,13 +48,15 @@ def dc_linearity(folder):
     if len(codes) != 8:
         raise MeasurementError(f"expected 8 codes, found {len(codes)}")
     moments = [moment for moment, _ in codes]
-    inputs = differential_input(columns, moments)
-    values = [code for _, code in codes]
-    for index, (vin, code) in enumerate(zip(inputs, values), start=1):
+    linearity_figures(differential_input(columns, moments), [code for _, code in codes])
+
+
+def linearity_figures(inputs, codes):
+    for index, (vin, code) in enumerate(zip(inputs, codes), start=1):
         print(f"input_{index}_mv = {1e3 * vin:.1f}")
         print(f"code_{index} = {code}")
-    print(f"max_error_lsb = {best_fit_error(inputs, values, gain=1 / VLSB):.3f}")
-    slope, _ = best_fit_line(inputs, values)
+    print(f"max_error_lsb = {best_fit_error(inputs, codes, gain=1 / VLSB):.3f}")
+    slope, _ = best_fit_line(inputs, codes)
     print(f"slope_codes_per_v = {slope:.2f}")
     print(f"slope_error_pct = {100 * abs(slope / IDEAL_GAIN - 1):.3f}")
 

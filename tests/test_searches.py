@@ -23,6 +23,9 @@ class FakeConverter:
     def msb(self, vd, trim_code, temperature):
         return self.code(vd, trim_code, temperature) >= 512
 
+    def concurrently(self, *jobs):
+        return [job() for job in jobs]
+
 
 def true_transitions(vos):
     return [lowest_input_reaching(code, vos, ALPHA) for code in (511, 512, 513)]
@@ -33,6 +36,24 @@ def test_mid_scale_transitions(vos):
     found = msb_dnl.MidScale(FakeConverter(lambda code: vos)).transitions(32, 27.0)
     for value, truth in zip(found, true_transitions(vos)):
         assert value == pytest.approx(truth, abs=msb_dnl.RESOLUTION / 2)
+
+
+@pytest.mark.parametrize("vos", [0.4e-3, -0.4e-3])
+def test_first_neighbour_brackets_come_from_t512(vos):
+    converter = FakeConverter(lambda code: vos)
+    mid_scale = msb_dnl.MidScale(converter)
+    mid_scale.msb_shorted(32)
+    before = converter.conversions
+    t512 = msb_dnl.transition(lambda vd: converter.msb(vd, 32, 27.0), *mid_scale.t512_bracket(32, 27.0))
+    used = converter.conversions
+    below, above = mid_scale.neighbour_brackets(32, 27.0, t512)
+    t511 = msb_dnl.transition(lambda vd: converter.code(vd, 32, 27.0) >= 511, *below)
+    t513 = msb_dnl.transition(lambda vd: converter.code(vd, 32, 27.0) >= 513, *above)
+    for value, truth in zip((t511, t512, t513), true_transitions(vos)):
+        assert value == pytest.approx(truth, abs=msb_dnl.RESOLUTION / 2)
+    # a bracket of one LSB takes four trials to reach 1/16 LSB
+    assert converter.conversions - used == 8
+    assert used - before == 4
 
 
 def test_mid_scale_asks_each_code_once():
