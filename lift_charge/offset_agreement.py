@@ -19,9 +19,11 @@ from lift_charge.spice import SimulationError
 TRIM_CODE = 0b110000
 CODES = (65, 959)
 RESOLUTION = VLSB / 8
-# The transistors sat 0.2 to 0.7 LSB below the model, so a bracket of half an
-# LSB missed and widened. One LSB each way costs four trials and rarely misses.
-BRACKET = VLSB
+# The transistors' transitions sat 0.2 to 0.7 LSB below the model's in every
+# run so far, so the bracket is one LSB wide around 0.45 LSB below the model:
+# three trials where one LSB each way took four. A bracket that misses widens.
+BRACKET_CENTRE = -0.45 * VLSB
+BRACKET = 0.5 * VLSB
 MODEL_SPAN = 4 * VLSB
 
 
@@ -44,7 +46,8 @@ def main():
 
     def search(code):
         return transition(lambda vd: converter.code(vd, TRIM_CODE, temperature) >= code,
-                          modelled[code] - BRACKET, modelled[code] + BRACKET, resolution=RESOLUTION)
+                          modelled[code] + BRACKET_CENTRE - BRACKET, modelled[code] + BRACKET_CENTRE + BRACKET,
+                          resolution=RESOLUTION)
 
     found = converter.concurrently(*[lambda code=code: search(code) for code in CODES])
     measured = dict(zip(CODES, found))

@@ -29,13 +29,50 @@ differ:
      - 32
      - 0.212 LSB
 
-Both meet the row's 0.5 LSB. A conversion at that input decides its last
-bit on a residue of a fraction of an LSB, so any difference in the numbers
-shows there first, but the same deck and commands should still give the
-same numbers. The cause is not found. Candidates are state that ngspice's
-``reset`` does not clear (the d_cosim instance of the logic, or the
-Verilator model behind it) and a dependence of the compiled device models on
-memory layout. Until it is found, a figure from a whole-converter search
-should be read as one draw of a result that can move by a code step near a
-transition, and msb_dnl's margin (0.354 LSB at the worst of six samples
-against 0.5) covers that.
+Both meet the row's 0.5 LSB.
+
+What we looked for
+------------------
+
+A search whose trials depend on the trials before them can move a figure
+between two CI runs, so we looked for state that one trial hands to the next
+inside one ngspice session. The runs below are on the circuit of commit
+a3702c0 at tt, with the session's own settings (trtol 7, chgtol 1e-14), and
+compare the saved V(P) and V(N) of whole conversions point by point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Result
+   * - -0.5 mV at trim code 32 alone, against the same trial after a
+       conversion of +3 mV at code 10 in the same session
+     - the same 3606 time points and the same voltages, bit for bit
+   * - the same trial run twice in one session
+     - bit for bit the same
+   * - the same trial in two fresh ngspice processes
+     - bit for bit the same
+   * - +0.3 mV at code 31 in fresh processes in three run folders, with
+       paths of different lengths
+     - bit for bit the same
+   * - +0.642 mV at code 31 in fresh processes with environments of
+       different sizes
+     - bit for bit the same
+
+So ``reset`` after ``alterparam`` hands nothing over that reaches the
+numbers: the logic's d_cosim instance, the bridges, the time step and the
+breakpoints all start again as in a fresh process. We did not reproduce the
+conversion that differed, and its cause is still not found.
+
+The fix
+-------
+
+Every converter trial now runs in an ngspice of its own, started from a deck
+that carries the trial's input and trim code as parameters, so nothing can
+carry over from one trial to the next by construction, and the trials of a
+search can run side by side. On ``signoff sim runs/midscale.toml midscale
+--corner tt`` the fresh processes gave T511, T512 and T513 of -1.03963,
+-0.01147 and 0.98612 mV, the same to the last printed digit as the session
+of commit 69ebd29. Starting ngspice on the converter deck takes about 2
+CPU-seconds, against about 1 for the ``alterparam`` and ``reset`` that it
+replaces, so a trial costs about a second more.
