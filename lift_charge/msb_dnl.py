@@ -32,7 +32,7 @@ T512_NEAR = 0.75
 T512_NEXT_CODE = 0.375
 NEIGHBOUR_FIRST = 0.5
 NEIGHBOUR_NEXT_CODE = 0.25
-NEIGHBOUR_TEMPERATURE = 0.375
+NEIGHBOUR_TEMPERATURE = 0.25
 
 # T511 and T513 are searched side by side, and the code width's two
 # conversions beside the last search

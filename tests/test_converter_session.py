@@ -4,7 +4,7 @@ from lift_charge import converter_session
 from lift_charge.converter_session import Tolerances, run_attempts
 from lift_charge.spice import SimulationError, TimestepError
 
-ATTEMPTS = (Tolerances(7, 20e-9), Tolerances(1, 20e-9), Tolerances(1, 5e-9))
+ATTEMPTS = (Tolerances(12, 20e-9), Tolerances(1, 20e-9), Tolerances(1, 5e-9))
 
 
 class FakeSession:
@@ -40,7 +40,7 @@ def test_a_trial_that_runs_through_is_not_retried():
     started, start = sessions_stalling(0)
     session = run_attempts(start, lambda session: session.run("reset"), 5.2e-6, ATTEMPTS)
     assert started == [session]
-    assert session.commands == ["option xtrtol=7", "reset", "tran 1n 5.2e-06 0 2e-08 uic"]
+    assert session.commands == ["option xtrtol=12", "reset", "tran 1n 5.2e-06 0 2e-08 uic"]
     assert not session.closed
 
 
