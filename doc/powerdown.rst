@@ -83,3 +83,24 @@ spread over the NOR gates (about 25 nA), the connect-delay nmos (about
 same way. A power-down switch in the VDDA of the DAC drivers would take the
 largest part, at the cost of a wake-up of the drivers, and is not tried
 here.
+
+The comparator
+--------------
+
+In power-down the comparator sits in reset with both integrating nodes and
+both latch nodes at VDDA, so its current is the leakage of the devices that
+are off with the whole supply across them. The first cut drew the trim code
+inverters at l = 0.3 um, the worst length for an nmos here, the tail at
+l = 1.3 um, and the clock, SR latch and output pmos at minimum length. The
+latch nmos are long too, but they have no voltage across them in reset.
+
+Those devices now have the lengths that leak least: the tail is two series
+halves of l = 0.65 um, the trim inverters have a minimum-length nmos and a
+pmos of l = 0.4 um, and the pmos that are off in reset have l = 0.25 um and
+more width. powerdown_blocks at ff_hot gives 26.2 nA for the comparator
+(from 66.8 nA) and 158.3 nA for the three blocks with the DAC as above
+(``signoff sim runs/crossings.toml powerdown_blocks --corner ff_hot``,
+commit 84e562c). The comparator needs no power-down input. The failure note
+on comparator leakage in power-down lists the devices and what they cost in
+decision time.
+
