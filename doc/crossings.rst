@@ -85,6 +85,12 @@ ff_hot is 1.46 times larger, while the steps at ff_hot must stay under
 with fast transistors give the largest trim gain, and the steps reach
 0.732 mV, over the 0.7 mV of the own row trim_carry_step (a part with no
 offset keeps at most 0.37 mV, inside the specification's 0.5 mV). Both cases
-stay on the pending list. A trim gain that follows the corners less (the design review's
-budget is a spread of 1.5 over corners and crossings) is the fix, and it is
-not built.
+stay on the pending list. Each crossing shares its passives with the
+opposite sign-off corner (ss_cold_bcs with ff_hot, ff_hot_wcs with ss_cold),
+and between those the trim gain spreads 1.43 times with the transistors,
+the supply and the temperature alone. With the largest step at ff_hot held
+to 0.7 mV, no bank reaches 15 mV at ss_cold_bcs (at most 14.9 mV), so no
+sizing of the banks meets both rows (see the failure note on the trim at
+the passive crossings). After the comparator's power-down changes (commit
+84e562c) comparator_trip gives 14.1 mV at ss_cold_bcs and 0.742 mV at
+ff_hot_wcs.
