@@ -12,8 +12,8 @@ xclock_p clock clock_b VDDA VDDA sg13_lv_pmos w=3u l=0.25u $ long, it is off in 
 * pair stays in weak inversion up to ff_hot while ss_cold still decides in time.
 * It is two series halves, because in this kit an nmos of l=1.3u leaks about
 * three times as much as a stack of two of l=0.65u when it is off.
-xtail_top tail clock tail_mid VSS sg13_lv_nmos w=1.1u l=0.65u
-xtail_bottom tail_mid clock VSS VSS sg13_lv_nmos w=1.1u l=0.65u
+xtail_top tail clock tail_mid VSS sg13_lv_nmos w=1.1u l=0.65u $ 10% wider, the stack carries less than one long device
+xtail_bottom tail_mid clock VSS VSS sg13_lv_nmos w=1.1u l=0.65u $ as xtail_top
 
 * input pair, drains are the integrating nodes Di+ (dip) and Di- (din)
 * W/L of 200 keeps the pair in weak inversion at every corner. Its 32 um^2 of
