@@ -93,4 +93,5 @@ to 0.7 mV, no bank reaches 15 mV at ss_cold_bcs (at most 14.9 mV), so no
 sizing of the banks meets both rows (see the failure note on the trim at
 the passive crossings). After the comparator's power-down changes (commit
 84e562c) comparator_trip gives 14.1 mV at ss_cold_bcs and 0.742 mV at
-ff_hot_wcs.
+ff_hot_wcs, and at ff_hot_low a largest step of 0.684 mV, 19.8 mV each way
+and a decision of 11.8 ns.
