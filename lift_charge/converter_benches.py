@@ -1,9 +1,9 @@
 """dc_linearity, wake and supply_current on the whole converter, with the converter trials' retry.
 
 signoff voids a plain deck whose log shows a stall, so these benches run
-through the converter trials: at the looser tolerances first, and again at the
-fixture's own where the kit's models stall. dc_linearity converts its eight
-inputs as separate trials from power-down, side by side. wake and
+through the converter trials at the fixture's own tolerances, and again with
+a finer maximum step where the kit's models stall. dc_linearity converts its
+eight inputs as separate trials from power-down, side by side. wake and
 supply_current run the stimulus and commands of their decks unchanged.
 """
 
@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from lift_charge import post
-from lift_charge.converter_session import Converter
+from lift_charge.converter_session import FIXTURE_ATTEMPTS, Converter
 from lift_charge.measure import MeasurementError
 from lift_charge.spice import SimulationError
 
@@ -80,7 +80,7 @@ def environment():
 
 def dc_linearity():
     folder, header, netlist, supply, temperature = environment()
-    converter = Converter(folder, header, netlist, supply, workers=LINEARITY_WORKERS)
+    converter = Converter(folder, header, netlist, supply, workers=LINEARITY_WORKERS, attempts=FIXTURE_ATTEMPTS)
     codes = converter.concurrently(*[lambda vd=vd: converter.code(vd, TRIM_CODE, temperature) for vd in INPUTS])
     post.linearity_figures(INPUTS, codes)
     print(f"retried_trials = {converter.retries}")
@@ -89,7 +89,7 @@ def dc_linearity():
 def deck_bench(name, figures):
     folder, header, netlist, supply, _ = environment()
     stimulus, stop, vectors = deck_parts((ROOT / "benches" / f"{name}.sp").read_text())
-    converter = Converter(folder, header, netlist, supply, stimulus=stimulus, name=name)
+    converter = Converter(folder, header, netlist, supply, stimulus=stimulus, name=name, attempts=FIXTURE_ATTEMPTS)
     converter.record(stop, vectors, folder / "converter.txt")
     figures(folder)
     print(f"retried_trials = {converter.retries}")

@@ -33,6 +33,11 @@ class Tolerances:
 # maximum step.
 ATTEMPTS = (Tolerances(12, 20e-9), Tolerances(1, 20e-9), Tolerances(1, 5e-9))
 
+# The benches that a code of dc_linearity holds stay at trtol 1: trtol 7 and
+# 12 each moved one code of dc_linearity at ff_hot by one. They gain only the
+# retry with the finer step.
+FIXTURE_ATTEMPTS = (Tolerances(1, 20e-9), Tolerances(1, 5e-9))
+
 STIMULUS = """
 vrst rst_src 0 pwl(0 0 0.6u 0 0.601u {vddd})
 vpd pd_src 0 pwl(0 {vddd} 0.6u {vddd} 0.601u 0)
@@ -86,11 +91,13 @@ class Converter:
     before it. Up to workers trials run at once.
     """
 
-    def __init__(self, folder, header, netlist, supply, workers=1, stimulus=STIMULUS, name="converter_trial"):
+    def __init__(self, folder, header, netlist, supply, workers=1, stimulus=STIMULUS, name="converter_trial",
+                 attempts=ATTEMPTS):
         self.folder = Path(folder)
         self.header, self.netlist = header, netlist
         self.supply = supply
         self.stimulus, self.name = stimulus, name
+        self.attempts = attempts
         self.slots = threading.BoundedSemaphore(workers)
         self.workers = workers
         self.lock = threading.Lock()
@@ -120,7 +127,7 @@ class Converter:
             def start(tolerances, attempt):
                 return Session(deck, self.folder / f"trial{number:04d}.{attempt}.log")
 
-            session = run_attempts(start, setup, stop, on_retry=self.retried)
+            session = run_attempts(start, setup, stop, self.attempts, on_retry=self.retried)
             try:
                 return read(session, number)
             finally:

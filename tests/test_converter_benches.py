@@ -73,3 +73,8 @@ def test_another_clock_is_refused(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_FCLK", "8e6")
     assert converter_benches.main(["dc_linearity"]) == 1
     assert "4e+06 Hz" in capsys.readouterr().err
+
+
+def test_the_fixture_s_own_tolerances_come_first():
+    from lift_charge.converter_session import FIXTURE_ATTEMPTS
+    assert FIXTURE_ATTEMPTS[0].trtol == 1 and FIXTURE_ATTEMPTS[-1].max_step < FIXTURE_ATTEMPTS[0].max_step
