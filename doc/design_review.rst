@@ -7,7 +7,10 @@ listed below before design work started. A second reading of the plan and the
 specification added the cases I1 and I2, which we checked against the design
 and the code as it now stands. After the first whole-converter cut, its
 verification plan and CPU budget were read again by one reviewer, which gave
-the cases V1 to V8 in the second table.
+the cases V1 to V8 in the second table. When the specification stood, the work
+that goes beyond it (every block drawn, the whole supply and temperature
+range, room in CI) was read by one reviewer with the landed design, which gave
+the cases W1 to W5 in the third table.
 
 The last column names the test or run that covers each case. Where that test
 does not exist yet, it says "later" and the case stands on the pending list of
@@ -207,3 +210,74 @@ Second round
      - comparator_memory runs at the converter's clocks.
      - comparator_memory at three corners, 4 and 8 MHz.
 
+Third round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A drawn DAC whose bits each run their own strap to a switch row on one
+       side. A plate's parasitic adds about half its capacitance to the bit's
+       shared charge, so 50 um of unscaled strap (about 3 fF) moves the MSB by
+       about -1.2 LSB.
+     - serious
+     - Each bit's plate wiring scales with its units or is balanced with
+       dummy wiring, C0 to C3 sit beside their switches, and what the
+       extraction still shows is nulled with a fraction of a unit on C8.
+       dac_weights prints every bit's weight error.
+     - Later: dac_weights and dac_msb_weight on the extracted DAC, in the work
+       that draws the DAC and the track-and-hold.
+   * - W2
+     - The CI target of 35 minutes on 8 cores. The longest msb_dnl sample was
+       one ngspice process of 36 conversions, 45 minutes, and a raised trtol
+       in a plain deck stalled a run that signoff then voids.
+     - serious
+     - Every converter trial runs in an ngspice of its own, so the T511 and
+       T513 searches of a trim step and the code width run side by side, and
+       dc_linearity converts its eight inputs side by side. The searches run
+       at trtol 12, which kept T511, T512 and T513 within 1/32 LSB; the plain
+       benches keep trtol 1, because trtol 7 and 12 moved a code of
+       dc_linearity. A stalled trial runs again at trtol 1 in a fresh process.
+       The block runs of the model and comparator_trim take fewer trials.
+     - The CPU budget document: the clean-clone CI run's CPU, wall time and
+       longest process, and the acceptance runs of each setting. What is
+       still over the target stands on the pending list.
+   * - W3
+     - A background calibration that counts codes 511 and 512 chases a
+       resting input that sits inside one of them, and the offset alternates
+       between windows.
+     - serious
+     - Codes 511 and 512 are counted only inside runs of conversions that go
+       straight from 510 to 513 or back, with a dead band, and the counts are
+       kept through power-down.
+     - Later: a model run with a resting baseline and a crossing pulse, and
+       one with a sine, in the work that builds the calibration.
+   * - W4
+     - signoff renumbers an extracted cell's devices, so benches that read a
+       drawn unit by instance name fail on a drawn DAC, LVS of the whole macro
+       cannot match a top level that holds the logic as a d_cosim instance,
+       and the top-level straps of P and N reach no simulation.
+     - serious
+     - Drawn units read from the extracted netlist; the macro's LVS against a
+       structural top netlist written from the routed logic; the extracted
+       top-level straps in the converter decks.
+     - Later: dac_weights, msb_dnl and model_enob on the extracted DAC in the
+       work that draws it, and the macro's LVS in the work that assembles it.
+   * - W5
+     - At ff, 1.08 V and 85 C the waiting capacitors' pmos sharing switches
+       and the top-plate precharge pmos are held off by only 80 mV, leak into
+       P and N, and make the MSB 0.49 LSB heavy.
+     - serious
+     - Both the sharing pmos and the precharge pmos are made to leak less at
+       that corner, the precharge pmos staying at W_MIN per unit, with the
+       settling checked at ss_cold.
+     - Own row dac_msb_weight_low_supply (dac_weights at ff_hot with both
+       supplies at 1.08 V) in the sign-off run; dac_settle at ss_cold;
+       dc_linearity once at ff_hot_low, recorded with the crossings.

@@ -64,6 +64,32 @@ numbers: the logic's d_cosim instance, the bridges, the time step and the
 breakpoints all start again as in a fresh process. We did not reproduce the
 conversion that differed, and its cause is still not found.
 
+A search still depends on the inputs that it tries, because a decision on a
+residue of a few microvolts rests on step sizes that the truncation error
+chooses, and those change in jumps with the input (the note on comparator trip
+points that followed the search found the same in the comparator's block
+deck). We measured how wide that band is on the converter at tt, trim code
+32, nominal, with the trials of commit f9fc8a0 (trtol 12), in 4 uV steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transition
+     - Decisions around it
+     - Band
+   * - T512, MSB-only trials
+     - low up to -0.0266 mV, then H L H L H H H from -0.0226 mV
+     - 16 uV
+   * - T511, whole conversions
+     - 510 up to -1.0589 mV, 511 from -1.0549 mV, one 510 at -1.0349 mV
+     - 20 uV
+
+Both bands are a third of the searches' resolution (1/16 LSB, 61 uV), so a
+transition moves by at most about 0.02 LSB with the path of its search, and a
+DNL of codes 511 or 512 by at most about 0.04 LSB. The row msb_dnl_trimmed
+had 0.11 LSB of margin at its worst sample in the clean-clone run of commit
+548e15c.
+
 The fix
 -------
 
