@@ -1,27 +1,12 @@
 * Comparator trip points and decision delays for the model
 
 * P and N are driven from outside through 100 ohm with the track-and-hold
-* open, PRE high and every sharing switch open. The input steps on each
-* falling clock edge to the next of the levels d1 to d7, added to vd. A trip
-* search keeps them at zero, moves the input with vtripp and vtripn (by
-* alter, which needs no reset) and reads the first decision only.
-.param tclk=250n vd=0 d1=0 d2=0 d3=0 d4=0 d5=0 d6=0 d7=0
-vinp pwl_p 0 pwl(0 {vref/2+(vd+d1)/2}
-+ {20n+0.5*tclk} {vref/2+(vd+d1)/2} {20n+0.5*tclk+1n} {vref/2+(vd+d2)/2}
-+ {20n+1.5*tclk} {vref/2+(vd+d2)/2} {20n+1.5*tclk+1n} {vref/2+(vd+d3)/2}
-+ {20n+2.5*tclk} {vref/2+(vd+d3)/2} {20n+2.5*tclk+1n} {vref/2+(vd+d4)/2}
-+ {20n+3.5*tclk} {vref/2+(vd+d4)/2} {20n+3.5*tclk+1n} {vref/2+(vd+d5)/2}
-+ {20n+4.5*tclk} {vref/2+(vd+d5)/2} {20n+4.5*tclk+1n} {vref/2+(vd+d6)/2}
-+ {20n+5.5*tclk} {vref/2+(vd+d6)/2} {20n+5.5*tclk+1n} {vref/2+(vd+d7)/2})
-vinn pwl_n 0 pwl(0 {vref/2-(vd+d1)/2}
-+ {20n+0.5*tclk} {vref/2-(vd+d1)/2} {20n+0.5*tclk+1n} {vref/2-(vd+d2)/2}
-+ {20n+1.5*tclk} {vref/2-(vd+d2)/2} {20n+1.5*tclk+1n} {vref/2-(vd+d3)/2}
-+ {20n+2.5*tclk} {vref/2-(vd+d3)/2} {20n+2.5*tclk+1n} {vref/2-(vd+d4)/2}
-+ {20n+3.5*tclk} {vref/2-(vd+d4)/2} {20n+3.5*tclk+1n} {vref/2-(vd+d5)/2}
-+ {20n+4.5*tclk} {vref/2-(vd+d5)/2} {20n+4.5*tclk+1n} {vref/2-(vd+d6)/2}
-+ {20n+5.5*tclk} {vref/2-(vd+d6)/2} {20n+5.5*tclk+1n} {vref/2-(vd+d7)/2})
-vtripp pin_p pwl_p dc 0
-vtripn pin_n pwl_n dc 0
+* open, PRE high and every sharing switch open. Every trial is one decision
+* from reset at the first clock edge. The input (vtripp, vtripn) and the trim
+* code are moved with alter, which needs no reset.
+.param edge=2n outp_before=0
+vtripp pin_p cm dc 0
+vtripn pin_n cm dc 0
 rinp pin_p P 100
 rinn pin_n N 100
 
@@ -30,10 +15,10 @@ vcm cm 0 {vref/2}
 rthp cm INP 100
 rthn cm INN 100
 
-* control, the comparator clock rising at 20 ns and every tclk after
+* control, the comparator clock rising once at edge
 vtrack track_l 0 0
 vpre pre_l 0 {vddd}
-vclkc clkc_src 0 pulse(0 {vddd} {20n+logic_delay} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclkc clkc_src 0 pulse(0 {vddd} {edge+logic_delay} 0.1n 0.1n 1u 2u)
 rclkc clkc_src clkc_l 100
 vcon0 con0_l 0 0
 vcon1 con1_l 0 0
@@ -54,4 +39,14 @@ vpol6 pol6_l 0 0
 vpol7 pol7_l 0 0
 vpol8 pol8_l 0 0
 
-.save v(OUTP) v(OUTN) v(P) v(N)
+* output latch state before the decision
+* Without it the operating point leaves the NOR pair at its metastable point,
+* and its resolution near the clock edge moved trip points erratically by tens
+* of uV from one input to the next.
+.ic v(xcmp.hold_p)={vdd*outp_before} v(xcmp.hold_n)={vdd*(1-outp_before)}
+
+* Plain Newton from the junction guesses never converges on this netlist, so
+* each operating point goes straight to gmin stepping.
+.option noopiter
+
+.save v(OUTP) v(OUTN) v(xcmp.set) v(xcmp.clear)

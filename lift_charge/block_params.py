@@ -52,19 +52,26 @@ TRIP_RESOLUTION = 10e-6
 # takes 11 trials (22 mV took 12). TRIM = 0 sat between -20.6 and -14.9 mV
 # at the three corners.
 TRIP_FIRST = (-0.0284, -0.008)
-TRIP_STOP = 50e-9
-TRIP_READ = 48e-9
+# One decision a trial, from reset at a clock edge 2 ns into the run, so that
+# the run spends its points on the decision. The maximum step is fixed at
+# 0.2 ns: with the default of 1 ns the step sizes followed the input, and the
+# decision flipped back and forth over about 15 uV around the trip point.
+TRIP_EDGE = 2e-9
+TRIP_STOP = 32e-9
+TRIP_STEP = 0.2e-9
+# A trial stops once the latch and its output have both passed this fraction
+# of the supply on the deciding side.
+DECIDED = 0.8
 # Over 27 earlier block runs (three samples and the nominal run at each of
 # tt, ss_cold and ff_hot, some twice), the guesses of trim_bracket missed by
 # up to 0.14 mV on bits 0 to 3, 0.28 mV on bit 4 and 0.34 mV on bit 5. A
 # bracket that misses costs about 7 more trials.
 TRIP_MARGIN = 0.15e-3
 TRIP_MARGIN_PART = 0.02
-DECISION_CLOCK = 4e6
-FIRST_EDGE = 20e-9
-# Input of each decision of the delay run. The first sets OUTP low, and every
-# later one flips the output, so each delay is a rising OUTP or OUTN.
-OVERDRIVES = (-10e-3, 0.1e-3, -0.1e-3, 1e-3, -1e-3, 10e-3, -10e-3)
+# Overdrives of the delay trials, from the trip point at TRIM = 32. Each
+# starts with the output latch on the other side, so that every delay is a
+# rising OUTP or OUTN.
+OVERDRIVES = (0.1e-3, -0.1e-3, 1e-3, -1e-3, 10e-3, -10e-3)
 DELAY_REFERENCE = 1e-3
 
 
@@ -189,14 +196,25 @@ def rising_after(time, value, level, start, stop):
     return moments[0]
 
 
-def decision_delays(time, outp, outn, level, period, overdrives=OVERDRIVES):
-    """Delay of every decision after the first, from the nominal clock edge."""
-    delays = []
-    for index, overdrive in enumerate(overdrives[1:], start=1):
-        edge = FIRST_EDGE + index * period
-        output = outp if overdrive > 0 else outn
-        delays.append(rising_after(time, output, level, edge, edge + period / 2) - edge)
-    return delays
+def decision_of(levels, supply):
+    """True when one trial decided OUTP high, from the last point of its run.
+
+    levels holds set_end, clear_end, outp_end and outn_end. The latch's set
+    node rises for OUTP and clear for OUTN, and the output on that side must
+    have followed.
+    """
+    high = DECIDED * supply
+    try:
+        set_high, clear_high = levels["set_end"] > high, levels["clear_end"] > high
+        output = levels["outp_end"] if set_high else levels["outn_end"]
+    except KeyError as error:
+        raise SimulationError(f"no level of {error.args[0]} after the trial") from None
+    if set_high == clear_high:
+        raise SimulationError(f"no decision: set {levels['set_end']:.3f} V, clear {levels['clear_end']:.3f} V")
+    if not output > high:
+        side = "OUTP" if set_high else "OUTN"
+        raise SimulationError(f"{side} did not follow the latch: {output:.3f} V")
+    return set_high
 
 
 def values_of(lines, names):
@@ -220,9 +238,10 @@ def values_of(lines, names):
 # runs
 
 class Trials:
-    """Single comparator decisions from reset, for the trip searches.
+    """Single comparator decisions from reset, for the trip searches and the delays.
 
     The input and the trim code are moved with alter, which needs no reset.
+    Each run stops at the first point where the decision is complete.
     """
 
     def __init__(self, session, supply):
@@ -230,6 +249,13 @@ class Trials:
         self.supply = supply
         self.count = 0
         self.retries = 0
+        self.stop_at_decision()
+
+    def stop_at_decision(self):
+        """Breakpoints that end a run once it has decided; a reset clears them."""
+        high = DECIDED * self.supply
+        self.session.run(f"stop when v(xcmp.set) > {high:.6g} when v(outp) > {high:.6g}\n"
+                         f"stop when v(xcmp.clear) > {high:.6g} when v(outn) > {high:.6g}")
 
     def set_input(self, vd):
         self.session.run(f"alter vtripp dc={vd / 2:.9g}\nalter vtripn dc={-vd / 2:.9g}")
@@ -238,23 +264,43 @@ class Trials:
         self.session.run("\n".join(f"alter vtrim{bit} dc={self.supply * (code >> bit & 1):g}"
                                    for bit in range(TRIM_BITS)))
 
+    def transient(self, step):
+        try:
+            self.session.run(f"tran {step:g} {TRIP_STOP:g} 0 {step:g}")
+        except TimestepError:
+            raise
+        except SimulationError as error:
+            # A stop at the decision ends the run with this message.
+            if not str(error).startswith("tran simulation interrupted"):
+                raise
+
     def decides_high(self, vd, code):
         self.set_input(vd)
         self.set_code(code)
         self.count += 1
         try:
-            self.session.run(f"tran 1n {TRIP_STOP:g}")
+            self.transient(TRIP_STEP)
         except TimestepError:
             self.retries += 1
-            self.session.run(f"tran 0.1n {TRIP_STOP:g} 0 0.1n")
-        levels = self.session.values(f"meas tran outp_end find v(outp) at={TRIP_READ:g}\n"
-                                     f"meas tran outn_end find v(outn) at={TRIP_READ:g}")
-        if "outp_end" not in levels or "outn_end" not in levels:
-            raise SimulationError(f"no comparator output at vd={vd:.6g} code={code}")
-        outp, outn = levels["outp_end"], levels["outn_end"]
-        if (outp > self.supply / 2) == (outn > self.supply / 2):
-            raise SimulationError(f"no decision at vd={vd:.6g} code={code}: OUTP {outp:.3f} V, OUTN {outn:.3f} V")
-        return outp > self.supply / 2
+            self.transient(TRIP_STEP / 4)
+        levels = self.session.values("let set_end = v(xcmp.set)[length(time) - 1]\n"
+                                     "let clear_end = v(xcmp.clear)[length(time) - 1]\n"
+                                     "let outp_end = v(outp)[length(time) - 1]\n"
+                                     "let outn_end = v(outn)[length(time) - 1]\n"
+                                     "print set_end clear_end outp_end outn_end")
+        try:
+            return decision_of(levels, self.supply)
+        except SimulationError as error:
+            raise SimulationError(f"{error} at vd={vd:.6g} code={code}") from None
+
+    def delay(self, vd, code, rising_outp, path):
+        """Time from the clock edge to the rising output of one decision."""
+        if self.decides_high(vd, code) != rising_outp:
+            raise SimulationError(f"decision at vd={vd:.6g} code={code} went against its overdrive")
+        self.session.run(f"wrdata {path} v(outp) v(outn)")
+        columns = read_wrdata(path)
+        output = column(columns, "outp" if rising_outp else "outn")
+        return rising_after(column(columns, "time"), output, self.supply / 2, TRIP_EDGE, TRIP_STOP) - TRIP_EDGE
 
 
 class Processes:
@@ -404,7 +450,6 @@ class Blocks:
                          "model_comparator.sp")
         with DeckSession(deck, self.folder / "model_comparator.log", processes or Processes()) as session:
             session.run("set noaskquit\nset wr_singlescale\nset wr_vecnames")
-            session.run(f"alterparam tclk={1 / DECISION_CLOCK:.9g}")
             trials = Trials(session, self.supply)
 
             def trip(code, low, high):
@@ -417,20 +462,21 @@ class Blocks:
             self.figures["comparator"]["trip_trials"] = trials.count
             self.figures["comparator"]["retried_trials"] = trials.retries
 
-            # One delay run at 4 MHz serves both rates. The same run at 8 MHz
-            # gave a fit within 0.04 ns of it at tt, ss_cold and ff_hot. Its
-            # maximum step stays at 0.2 ns, because 0.5 ns took 10% off the
-            # regeneration constant at tt.
-            period = 1 / DECISION_CLOCK
-            levels = "\n".join(f"alterparam d{index}={level:.9g}" for index, level in enumerate(OVERDRIVES, start=1))
-            session.run(f"alterparam tclk={period:.9g}\n{levels}\nreset")
-            trials.set_input(offset + steps[TRIM_BITS - 1])
-            trials.set_code(2 ** (TRIM_BITS - 1))
-            self.transient(session, FIRST_EDGE + (len(OVERDRIVES) - 0.5) * period, 0.2e-9)
-            columns = self.record(session, "delay", "v(OUTP) v(OUTN)")
-            measured = decision_delays(column(columns, "time"), column(columns, "outp"), column(columns, "outn"),
-                                       self.supply / 2, period)
-            delays = measured, fit_delay(OVERDRIVES[1:], measured)
+            # Delays at TRIM = 32, rising OUTP first, then with the output
+            # latch turned over for OUTN. One set serves both rates, since a
+            # decision from reset does not depend on the clock period.
+            middle, trip_middle = 2 ** (TRIM_BITS - 1), offset + steps[TRIM_BITS - 1]
+            found = {}
+            for outp_before in (0, 1):
+                if outp_before:
+                    session.run("alterparam outp_before=1\nreset")
+                    trials.stop_at_decision()
+                for overdrive in OVERDRIVES:
+                    if (overdrive > 0) != bool(outp_before):
+                        path = self.folder / f"delay_{1e6 * overdrive:+.0f}uv.txt"
+                        found[overdrive] = trials.delay(trip_middle + overdrive, middle, overdrive > 0, path)
+            measured = [found[overdrive] for overdrive in OVERDRIVES]
+            delays = measured, fit_delay(OVERDRIVES, measured)
         return offset, steps, delays
 
     def noise(self, processes=None):
@@ -471,7 +517,7 @@ def measure_blocks(folder, rates=RATES, header=None, netlist=None, supply=None):
     for bit, step in enumerate(steps):
         figures[f"trim_step_{bit}_mv"] = 1e3 * step
     figures["comparator_noise_mv"] = 1e3 * noise
-    for overdrive, value in zip(OVERDRIVES[1:], measured):
+    for overdrive, value in zip(OVERDRIVES, measured):
         output = "outp" if overdrive > 0 else "outn"
         figures[f"decision_{output}_{1e6 * abs(overdrive):.0f}uv_ns"] = 1e9 * value
     figures["comparator_delay_ns"] = 1e9 * delay

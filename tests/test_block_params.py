@@ -8,11 +8,11 @@ import pytest
 
 from lift_charge import block_params
 from lift_charge.block_params import (
-    OVERDRIVES, POLARITY, TRIP_FIRST, TRIP_RESOLUTION, ParameterError, Processes, decision_delays, fit_delay,
-    fit_track, peel, residues, run_decks, trim_bracket, values_of, window_mean,
+    OVERDRIVES, POLARITY, TRIP_FIRST, TRIP_RESOLUTION, ParameterError, Processes, Trials, decision_of, fit_delay,
+    fit_track, peel, residues, rising_after, run_decks, trim_bracket, values_of, window_mean,
 )
 from lift_charge.msb_dnl import transition
-from lift_charge.spice import SimulationError
+from lift_charge.spice import SimulationError, TimestepError
 from tests.fake_ngspice import failing_ngspice
 
 # unequal weights with a light MSB and a heavy C0, relative to C_H
@@ -132,7 +132,7 @@ def test_track_fit_too_few_or_degenerate_samples_fail():
 
 
 def test_delay_fit_known_coefficients():
-    overdrives = np.array(OVERDRIVES[1:])
+    overdrives = np.array(OVERDRIVES)
     delays = 11.3e-9 + 0.42e-9 * np.log(1e-3 / np.abs(overdrives))
     delay, regeneration = fit_delay(overdrives, delays)
     assert delay == pytest.approx(11.3e-9, rel=1e-9)
@@ -162,32 +162,79 @@ def test_window_mean_and_residues():
         window_mean(time, vpn, time[-1] - 1e-9, time[-1] + 1e-9)
 
 
-def outputs(delays, period=250e-9, supply=1.2, points=40001):
-    """OUTP and OUTN of a decision train that alternates as OVERDRIVES does."""
-    time = np.linspace(0, 20e-9 + 7 * period, points)
-    outp, outn = np.zeros_like(time), np.full_like(time, supply)
-    high = False
-    for index, overdrive in enumerate(OVERDRIVES):
-        moment = 20e-9 + index * period + (delays[index - 1] if index else 5e-9)
-        after = time >= moment
-        high = overdrive > 0
-        outp[after] = supply if high else 0.0
-        outn[after] = 0.0 if high else supply
-    return time, outp, outn
-
-
-def test_decision_delays_both_outputs():
-    delays = [12.5e-9, 12.1e-9, 11.6e-9, 11.2e-9, 10.6e-9, 10.1e-9]
-    time, outp, outn = outputs(delays)
-    found = decision_delays(time, outp, outn, 0.6, 250e-9)
-    assert found == pytest.approx(delays, abs=0.05e-9)
-
-
-def test_decision_missing_fails():
-    delays = [12.5e-9, 12.1e-9, 200e-9, 11.2e-9, 10.6e-9, 10.1e-9]
-    time, outp, outn = outputs(delays)
+def test_rising_output_after_the_edge():
+    time = np.linspace(0, 32e-9, 3201)
+    outp = np.where(time < 14.2e-9, 0.0, 1.2)
+    outp[time < 1e-9] = 1.2
+    # the glitch before the edge is not a decision
+    assert rising_after(time, outp, 0.6, 2e-9, 32e-9) == pytest.approx(14.2e-9, abs=0.02e-9)
     with pytest.raises(ParameterError):
-        decision_delays(time, outp, outn, 0.6, 250e-9)
+        rising_after(time, np.zeros_like(time), 0.6, 2e-9, 32e-9)
+
+
+def levels(set_end=0.0, clear_end=0.0, outp_end=0.0, outn_end=1.2):
+    return {"set_end": set_end, "clear_end": clear_end, "outp_end": outp_end, "outn_end": outn_end}
+
+
+def test_decision_of_either_side():
+    assert decision_of(levels(set_end=1.15, outp_end=1.05, outn_end=1.2), 1.2) is True
+    assert decision_of(levels(clear_end=1.15, outp_end=0.0, outn_end=1.2), 1.2) is False
+    # OUTP held high from before, OUTN rising
+    assert decision_of(levels(clear_end=1.1, outp_end=1.2, outn_end=1.0), 1.2) is False
+
+
+@pytest.mark.parametrize("found", [
+    levels(),
+    levels(set_end=1.2, clear_end=1.2, outp_end=1.2),
+    levels(set_end=0.9, outp_end=1.2),
+    levels(set_end=1.2, outp_end=0.3),
+    levels(clear_end=1.2, outn_end=0.5),
+    {"set_end": 1.2, "outp_end": 1.2},
+])
+def test_decision_of_garbled_levels_fails(found):
+    with pytest.raises(SimulationError):
+        decision_of(found, 1.2)
+
+
+class StoppingSession:
+    """Answers like ngspice: the tran ends at a stop or with an error, then the levels."""
+
+    def __init__(self, outcome, found):
+        self.outcome, self.found, self.commands = outcome, found, []
+
+    def run(self, text):
+        self.commands.append(text)
+        if text.startswith("tran") and self.outcome is not None:
+            outcome, self.outcome = self.outcome, None
+            raise outcome
+        return []
+
+    def values(self, text):
+        self.commands.append(text)
+        return self.found
+
+
+def test_trial_stopped_at_its_decision():
+    session = StoppingSession(SimulationError("tran simulation interrupted (after: tran 2e-10 3.2e-08 0 2e-10)"),
+                              levels(set_end=1.19, outp_end=1.0))
+    trials = Trials(session, 1.2)
+    assert trials.decides_high(-18.1e-3, 0) is True
+    assert sum(command.startswith("stop when") for command in session.commands) == 1
+    assert trials.count == 1 and trials.retries == 0
+
+
+def test_trial_that_stalls_is_run_again_finer():
+    session = StoppingSession(TimestepError("timestep too small (after: tran)"), levels(clear_end=1.19))
+    trials = Trials(session, 1.2)
+    assert trials.decides_high(-18.1e-3, 0) is False
+    assert trials.retries == 1
+    assert [command for command in session.commands if command.startswith("tran")][-1] == "tran 5e-11 3.2e-08 0 5e-11"
+
+
+def test_trial_with_an_error_fails():
+    session = StoppingSession(SimulationError("Error: no such vector xcmp.set (after: tran)"), levels(set_end=1.2))
+    with pytest.raises(SimulationError, match="no such vector"):
+        Trials(session, 1.2).decides_high(0.0, 32)
 
 
 def test_values_of_reads_and_fails():
