@@ -31,15 +31,17 @@ rpre pre_src pre_l 100
 vclkc clkc_src 0 0
 rclkc clkc_src clkc_l 100
 
-vcon8 con8_src 0 pulse(0 {vddd*dac_on} {5*tclk+logic_delay} 0.1n 0.1n {10*tclk-0.1n} {16*tclk})
-vcon7 con7_src 0 pulse(0 {vddd*dac_on} {6*tclk+logic_delay} 0.1n 0.1n {9*tclk-0.1n} {16*tclk})
-vcon6 con6_src 0 pulse(0 {vddd*dac_on} {7*tclk+logic_delay} 0.1n 0.1n {8*tclk-0.1n} {16*tclk})
-vcon5 con5_src 0 pulse(0 {vddd*dac_on} {8*tclk+logic_delay} 0.1n 0.1n {7*tclk-0.1n} {16*tclk})
-vcon4 con4_src 0 pulse(0 {vddd*dac_on} {9*tclk+logic_delay} 0.1n 0.1n {6*tclk-0.1n} {16*tclk})
-vcon3 con3_src 0 pulse(0 {vddd*dac_on} {10*tclk+logic_delay} 0.1n 0.1n {5*tclk-0.1n} {16*tclk})
-vcon2 con2_src 0 pulse(0 {vddd*dac_on} {11*tclk+logic_delay} 0.1n 0.1n {4*tclk-0.1n} {16*tclk})
-vcon1 con1_src 0 pulse(0 {vddd*dac_on} {12*tclk+logic_delay} 0.1n 0.1n {3*tclk-0.1n} {16*tclk})
-vcon0 con0_src 0 pulse(0 {vddd*dac_on} {13*tclk+logic_delay} 0.1n 0.1n {2*tclk-0.1n} {16*tclk})
+* With the DAC off, its pulses start a second later, so that their edges add no
+* breakpoints to the track-and-hold run.
+vcon8 con8_src 0 pulse(0 {vddd*dac_on} {5*tclk+logic_delay+(1-dac_on)} 0.1n 0.1n {10*tclk-0.1n} {16*tclk})
+vcon7 con7_src 0 pulse(0 {vddd*dac_on} {6*tclk+logic_delay+(1-dac_on)} 0.1n 0.1n {9*tclk-0.1n} {16*tclk})
+vcon6 con6_src 0 pulse(0 {vddd*dac_on} {7*tclk+logic_delay+(1-dac_on)} 0.1n 0.1n {8*tclk-0.1n} {16*tclk})
+vcon5 con5_src 0 pulse(0 {vddd*dac_on} {8*tclk+logic_delay+(1-dac_on)} 0.1n 0.1n {7*tclk-0.1n} {16*tclk})
+vcon4 con4_src 0 pulse(0 {vddd*dac_on} {9*tclk+logic_delay+(1-dac_on)} 0.1n 0.1n {6*tclk-0.1n} {16*tclk})
+vcon3 con3_src 0 pulse(0 {vddd*dac_on} {10*tclk+logic_delay+(1-dac_on)} 0.1n 0.1n {5*tclk-0.1n} {16*tclk})
+vcon2 con2_src 0 pulse(0 {vddd*dac_on} {11*tclk+logic_delay+(1-dac_on)} 0.1n 0.1n {4*tclk-0.1n} {16*tclk})
+vcon1 con1_src 0 pulse(0 {vddd*dac_on} {12*tclk+logic_delay+(1-dac_on)} 0.1n 0.1n {3*tclk-0.1n} {16*tclk})
+vcon0 con0_src 0 pulse(0 {vddd*dac_on} {13*tclk+logic_delay+(1-dac_on)} 0.1n 0.1n {2*tclk-0.1n} {16*tclk})
 rcon8 con8_src con8_l 100
 rcon7 con7_src con7_l 100
 rcon6 con6_src con6_l 100
@@ -50,15 +52,15 @@ rcon2 con2_src con2_l 100
 rcon1 con1_src con1_l 100
 rcon0 con0_src con0_l 100
 
-vpol8 pol8_src 0 pulse(0 {vddd*dac_on*pol_8} {5*tclk+logic_delay} 0.1n 0.1n {10*tclk-0.1n} {16*tclk})
-vpol7 pol7_src 0 pulse(0 {vddd*dac_on*pol_7} {6*tclk+logic_delay} 0.1n 0.1n {9*tclk-0.1n} {16*tclk})
-vpol6 pol6_src 0 pulse(0 {vddd*dac_on*pol_6} {7*tclk+logic_delay} 0.1n 0.1n {8*tclk-0.1n} {16*tclk})
-vpol5 pol5_src 0 pulse(0 {vddd*dac_on*pol_5} {8*tclk+logic_delay} 0.1n 0.1n {7*tclk-0.1n} {16*tclk})
-vpol4 pol4_src 0 pulse(0 {vddd*dac_on*pol_4} {9*tclk+logic_delay} 0.1n 0.1n {6*tclk-0.1n} {16*tclk})
-vpol3 pol3_src 0 pulse(0 {vddd*dac_on*pol_3} {10*tclk+logic_delay} 0.1n 0.1n {5*tclk-0.1n} {16*tclk})
-vpol2 pol2_src 0 pulse(0 {vddd*dac_on*pol_2} {11*tclk+logic_delay} 0.1n 0.1n {4*tclk-0.1n} {16*tclk})
-vpol1 pol1_src 0 pulse(0 {vddd*dac_on*pol_1} {12*tclk+logic_delay} 0.1n 0.1n {3*tclk-0.1n} {16*tclk})
-vpol0 pol0_src 0 pulse(0 {vddd*dac_on*pol_0} {13*tclk+logic_delay} 0.1n 0.1n {2*tclk-0.1n} {16*tclk})
+vpol8 pol8_src 0 pulse(0 {vddd*dac_on*pol_8} {5*tclk+logic_delay+(1-dac_on)} 0.1n 0.1n {10*tclk-0.1n} {16*tclk})
+vpol7 pol7_src 0 pulse(0 {vddd*dac_on*pol_7} {6*tclk+logic_delay+(1-dac_on)} 0.1n 0.1n {9*tclk-0.1n} {16*tclk})
+vpol6 pol6_src 0 pulse(0 {vddd*dac_on*pol_6} {7*tclk+logic_delay+(1-dac_on)} 0.1n 0.1n {8*tclk-0.1n} {16*tclk})
+vpol5 pol5_src 0 pulse(0 {vddd*dac_on*pol_5} {8*tclk+logic_delay+(1-dac_on)} 0.1n 0.1n {7*tclk-0.1n} {16*tclk})
+vpol4 pol4_src 0 pulse(0 {vddd*dac_on*pol_4} {9*tclk+logic_delay+(1-dac_on)} 0.1n 0.1n {6*tclk-0.1n} {16*tclk})
+vpol3 pol3_src 0 pulse(0 {vddd*dac_on*pol_3} {10*tclk+logic_delay+(1-dac_on)} 0.1n 0.1n {5*tclk-0.1n} {16*tclk})
+vpol2 pol2_src 0 pulse(0 {vddd*dac_on*pol_2} {11*tclk+logic_delay+(1-dac_on)} 0.1n 0.1n {4*tclk-0.1n} {16*tclk})
+vpol1 pol1_src 0 pulse(0 {vddd*dac_on*pol_1} {12*tclk+logic_delay+(1-dac_on)} 0.1n 0.1n {3*tclk-0.1n} {16*tclk})
+vpol0 pol0_src 0 pulse(0 {vddd*dac_on*pol_0} {13*tclk+logic_delay+(1-dac_on)} 0.1n 0.1n {2*tclk-0.1n} {16*tclk})
 rpol8 pol8_src pol8_l 100
 rpol7 pol7_src pol7_l 100
 rpol6 pol6_src pol6_l 100
