@@ -4,7 +4,8 @@ import os
 import sys
 from pathlib import Path
 
-from lift_charge.spice import Session, SimulationError, TimestepError
+from lift_charge.block_params import Trials
+from lift_charge.spice import Session, SimulationError
 from trim.procedure import CODES, walk_to_smallest
 
 TRIM_TEMPERATURE = 27.0
@@ -12,60 +13,58 @@ FULL_BRACKET = 0.06
 NEAR_BRACKET = 0.004
 RESOLUTION = 10e-6
 
+# The instance is named as in the model's block runs, whose trials this bench
+# shares. The clock rises once, 2 ns into each trial.
 BENCH = """comparator trip-point search
 .include {header}
 .include {netlist}
 .include {stdcells}
-.param vd=0 trim_code=32
 {trim_sources}
 vdda VDDA 0 {{vdd}}
 vddd VDDD 0 {{vddd}}
-vinp inp_src 0 {{vref/2+vd/2}}
-vinn inn_src 0 {{vref/2-vd/2}}
+vcm cm 0 {{vref/2}}
+vtripp inp_src cm dc 0
+vtripn inn_src cm dc 0
 rinp inp_src INP 100
 rinn inn_src INN 100
 * the hold capacitors of P and N
 cholp INP 0 20p
 choln INN 0 20p
-vclk clk_src 0 pulse(0 {{vddd}} 10n 1n 1n 60n 200n)
+vclk clk_src 0 pulse(0 {{vddd}} 2n 1n 1n 1u 2u)
 xclock CLKC clk_src VDDD 0 sg13g2_buf_2
-xdut INP INN CLKC OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDDA 0 comparator
+xcmp INP INN CLKC OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDDA 0 comparator
 xloadp OUTP_B OUTP VDDD 0 sg13g2_buf_1
 xloadn OUTN_B OUTN VDDD 0 sg13g2_buf_1
-.save v(OUTP) v(OUTN)
+* output latch held low on OUTP at the operating point, off its metastable point
+.ic v(xcmp.hold_p)=0 v(xcmp.hold_n)={{vdd}}
+.option noopiter
+.save v(OUTP) v(OUTN) v(xcmp.set) v(xcmp.clear)
 .end
 """
 
 
 def trim_sources():
-    lines = []
-    for bit in range(6):
-        weight = 2 ** bit
-        lines.append(f"vtrim{bit} TRIM{bit} 0 {{vddd*(floor(trim_code/{weight})-2*floor(trim_code/{2 * weight}))}}")
-    return "\n".join(lines)
+    return "\n".join(f"vtrim{bit} TRIM{bit} 0 dc 0" for bit in range(6))
 
 
 class TripSearch:
     def __init__(self, session, supply):
         self.session = session
-        self.supply = supply
+        self.trials = Trials(session, supply) if session is not None else None
+        self.temperature = None
         self.found = {}
-        self.retries = 0
 
     def decides_high(self, vd, code, temperature):
-        self.session.run(f"alterparam vd={vd:.9g}\nalterparam trim_code={code}\nreset\noption temp={temperature:g}")
-        try:
-            self.session.run("tran 0.2n 60n")
-        except TimestepError:
-            # The kit's models now and then stall on one trial (seen at ss_cold).
-            # The same trial with a finer maximum step goes through.
-            self.retries += 1
-            self.session.run("tran 0.02n 60n 0 0.02n")
-        outp = self.session.value("outp_end", "meas tran outp_end find v(outp) at=58n")
-        outn = self.session.value("outn_end", "meas tran outn_end find v(outn) at=58n")
-        if (outp > self.supply / 2) == (outn > self.supply / 2):
-            raise SimulationError(f"no decision at vd={vd} code={code}: OUTP {outp:.3f} V, OUTN {outn:.3f} V")
-        return outp > self.supply / 2
+        if temperature != self.temperature:
+            # A new temperature needs the circuit loaded again, which clears the stops.
+            self.session.run(f"reset\noption temp={temperature:g}")
+            self.trials.stop_at_decision()
+            self.temperature = temperature
+        return self.trials.decides_high(vd, code)
+
+    @property
+    def retries(self):
+        return self.trials.retries
 
     def trip(self, code, temperature, guess=None):
         """Differential input where OUTP starts to win, by bisection."""
