@@ -146,19 +146,28 @@ def test_next_code_is_searched_from_predicted_brackets(step):
 
 
 class FakeTrip(comparator_trim.TripSearch):
-    """A comparator whose trip point moves by step per code from trip_31_5 at the middle of the range."""
+    """A comparator whose trip point moves by step per code from trip_31_5 at the middle of the range.
 
-    def __init__(self, trip_31_5, step, drift=0.0):
+    bend adds a carry error into code 32 and the codes above it, and drift
+    moves every trip point with the temperature.
+    """
+
+    def __init__(self, trip_31_5, step, drift=0.0, bend=0.0):
         super().__init__(session=None, supply=1.2)
-        self.trip_31_5, self.step, self.drift = trip_31_5, step, drift
-        self.decisions = 0
+        self.trip_31_5, self.step, self.drift, self.bend = trip_31_5, step, drift, bend
+        self.decisions_made = 0
 
     def trip_point(self, code, temperature):
-        return self.trip_31_5 + (code - 31.5) * self.step + (temperature - 27.0) * self.drift
+        return (self.trip_31_5 + (code - 31.5) * self.step + (temperature - 27.0) * self.drift
+                + (self.bend if code >= 32 else 0.0))
 
     def decides_high(self, vd, code, temperature):
-        self.decisions += 1
+        self.decisions_made += 1
         return vd > self.trip_point(code, temperature)
+
+
+def smallest_code(search, temperature):
+    return min(range(CODES), key=lambda code: abs(search.trip_point(code, temperature)))
 
 
 @pytest.mark.parametrize("code", [0, 31, 32, 63])
@@ -168,23 +177,60 @@ def test_trip_search_known_answer(code, trip):
     assert search.trip(code, 27.0) == pytest.approx(search.trip_point(code, 27.0), abs=comparator_trim.RESOLUTION)
 
 
-def test_trip_search_outside_the_bracket_fails():
-    with pytest.raises(SimulationError):
-        FakeTrip(0.08, 0.6e-3).trip(32, 27.0)
+def test_trip_search_widens_past_the_first_bracket():
+    search = FakeTrip(0.08, 0.6e-3)
+    assert search.trip(32, 27.0) == pytest.approx(search.trip_point(32, 27.0), abs=comparator_trim.RESOLUTION)
 
 
-@pytest.mark.parametrize("untrimmed", [6e-3, -6e-3])
-def test_best_code_nulls_the_trip_point(untrimmed):
-    search = FakeTrip(untrimmed, -0.6e-3)
-    low_end, high_end = search.trip(0, 27.0), search.trip(CODES - 1, 27.0)
-    code, offset = comparator_trim.best_code(search, 27.0, low_end, high_end)
-    assert abs(offset(code)) <= 0.3e-3 + comparator_trim.RESOLUTION
-    assert abs(search.trip_point(code, 27.0)) <= 0.3e-3
+def test_comparator_that_never_decides_high_fails():
+    search = FakeTrip(0.0, 0.6e-3)
+    search.decides_high = lambda vd, code, temperature: False
+    with pytest.raises(SimulationError, match="code 31"):
+        search.trip(31, 27.0)
 
 
-def test_drift_from_a_27c_code():
-    search = FakeTrip(6e-3, -0.6e-3, drift=20e-6)
-    low_end, high_end = search.trip(0, 85.0), search.trip(CODES - 1, 85.0)
-    code_27c, _ = comparator_trim.best_code(search, 27.0, low_end, high_end)
-    drift = search.trip(code_27c, 85.0)
-    assert drift == pytest.approx(search.trip_point(code_27c, 27.0) + 58 * 20e-6, abs=comparator_trim.RESOLUTION)
+@pytest.mark.parametrize("untrimmed", [6e-3, -6e-3, 0.1e-3])
+@pytest.mark.parametrize("step", [0.57e-3, -0.57e-3])
+def test_figures_of_a_linear_trim(untrimmed, step):
+    search = FakeTrip(untrimmed, step)
+    found = comparator_trim.measure(search, 27.0)
+    assert found["offset_before"] == pytest.approx(untrimmed, abs=comparator_trim.RESOLUTION)
+    assert found["trim_step"] == pytest.approx(abs(step), rel=1e-3)
+    assert found["trim_range"] == pytest.approx(31.5 * abs(step) - 0.0, abs=1.5 * comparator_trim.RESOLUTION)
+    assert found["trim_code"] == smallest_code(search, 27.0)
+    assert found["residual_offset"] == pytest.approx(abs(search.trip_point(found["trim_code"], 27.0)),
+                                                     abs=comparator_trim.RESOLUTION)
+    assert found["trim_code_27c"] == found["trim_code"]
+    assert search.decisions_made <= 52
+
+
+@pytest.mark.parametrize("bend", [0.25e-3, -0.25e-3])
+def test_best_code_across_a_bent_carry(bend):
+    # the zero crossing sits at the carry into code 32, where the step is off by bend
+    search = FakeTrip(0.05e-3, 0.57e-3, bend=bend)
+    found = comparator_trim.measure(search, 27.0)
+    assert found["trim_code"] == smallest_code(search, 27.0)
+
+
+def test_residual_offset_when_both_neighbours_are_further():
+    search = FakeTrip(-0.1e-3, 0.6e-3)
+    code, trip = comparator_trim.best_code(search, 27.0, 20, 0.6e-3, (-0.1, 0.1))
+    assert code == 32
+    assert trip == pytest.approx(search.trip_point(32, 27.0), abs=comparator_trim.RESOLUTION)
+
+
+def test_flat_trim_fails():
+    search = FakeTrip(0.0, 0.0)
+    with pytest.raises(SimulationError, match="does not move"):
+        comparator_trim.best_code(search, 27.0, 31, 0.0)
+
+
+@pytest.mark.parametrize("drift", [20e-6, -20e-6])
+def test_drift_from_a_27c_code(drift):
+    search = FakeTrip(0.2e-3, -0.6e-3, drift=drift)
+    found = comparator_trim.measure(search, 85.0)
+    assert found["trim_code_27c"] == smallest_code(search, 27.0)
+    assert found["trim_code"] == smallest_code(search, 85.0)
+    assert found["trim_code"] != found["trim_code_27c"]
+    assert found["drift_27c"] == pytest.approx(abs(search.trip_point(found["trim_code_27c"], 85.0)),
+                                               abs=comparator_trim.RESOLUTION)
