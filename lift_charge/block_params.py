@@ -444,7 +444,7 @@ class Blocks:
                 self.figures["sharing"][name] = drawn[name]
         return found
 
-    def comparator(self, processes=None):
+    def comparator(self, processes=None, delays=True):
         """Trip point at TRIM = 0, the step of each trim bit and the delay fit."""
         deck = self.deck("model_comparator", "model parameters: comparator trip points and delays",
                          "model_comparator.sp")
@@ -461,6 +461,9 @@ class Blocks:
                 steps.append(trip(2 ** bit, *trim_bracket(offset, steps)) - offset)
             self.figures["comparator"]["trip_trials"] = trials.count
             self.figures["comparator"]["retried_trials"] = trials.retries
+
+            if not delays:
+                return offset, steps, ([], (0.0, 0.0))
 
             # Delays at TRIM = 32, rising OUTP first, then with the output
             # latch turned over for OUTN. One set serves both rates, since a
@@ -493,9 +496,13 @@ class Blocks:
         return found["input_noise_mv"] * 1e-3
 
 
-def measure_blocks(folder, rates=RATES, header=None, netlist=None, supply=None):
+def measure_blocks(folder, rates=RATES, header=None, netlist=None, supply=None, noise=True, delays=True):
     """Block runs at the corner and sample of the signoff environment: the
-    parameters at each rate, and the figures that go with them."""
+    parameters at each rate, and the figures that go with them.
+
+    Without noise or delays the noise deck or the delay trials are left out,
+    and their parameters are zero.
+    """
     rates = tuple(float(rate) for rate in rates)
     if not rates or any(rate <= 0 for rate in rates):
         raise ParameterError(f"conversion rates {rates} must be positive")
@@ -504,10 +511,12 @@ def measure_blocks(folder, rates=RATES, header=None, netlist=None, supply=None):
                     header or environment["SIGNOFF_HEADER"],
                     netlist or environment["SIGNOFF_NETLIST"],
                     float(supply if supply is not None else environment["SIGNOFF_VDDD"]))
-    # Each deck is its own ngspice, so the three run side by side and a block
+    # Each deck is its own ngspice, so the decks run side by side and a block
     # run takes as long as its longest deck.
-    sharing, comparator, noise = run_decks([lambda processes: blocks.sharing(rates, processes),
-                                            blocks.comparator, blocks.noise])
+    jobs = [lambda processes: blocks.sharing(rates, processes),
+            lambda processes: blocks.comparator(processes, delays)] + ([blocks.noise] if noise else [])
+    sharing, comparator, *rest = run_decks(jobs)
+    noise_value = rest[0] if noise else 0.0
     offset, steps, (measured, (delay, regeneration)) = comparator
 
     parameters, figures = {}, {}
@@ -516,12 +525,14 @@ def measure_blocks(folder, rates=RATES, header=None, netlist=None, supply=None):
     figures["comparator_offset_mv"] = 1e3 * offset
     for bit, step in enumerate(steps):
         figures[f"trim_step_{bit}_mv"] = 1e3 * step
-    figures["comparator_noise_mv"] = 1e3 * noise
-    for overdrive, value in zip(OVERDRIVES, measured):
-        output = "outp" if overdrive > 0 else "outn"
-        figures[f"decision_{output}_{1e6 * abs(overdrive):.0f}uv_ns"] = 1e9 * value
-    figures["comparator_delay_ns"] = 1e9 * delay
-    figures["comparator_regeneration_ns"] = 1e9 * regeneration
+    if noise:
+        figures["comparator_noise_mv"] = 1e3 * noise_value
+    if delays:
+        for overdrive, value in zip(OVERDRIVES, measured):
+            output = "outp" if overdrive > 0 else "outn"
+            figures[f"decision_{output}_{1e6 * abs(overdrive):.0f}uv_ns"] = 1e9 * value
+        figures["comparator_delay_ns"] = 1e9 * delay
+        figures["comparator_regeneration_ns"] = 1e9 * regeneration
     for rate in rates:
         capacitances, charges, track, residual = sharing[rate]
         values = {"vref": VREF, "sample_rate": rate}
@@ -532,7 +543,7 @@ def measure_blocks(folder, rates=RATES, header=None, netlist=None, supply=None):
         values["comparator_offset"] = offset
         for bit, step in enumerate(steps):
             values[f"comparator_trim_step_{bit}"] = step
-        values.update(comparator_noise=noise, comparator_delay=delay, comparator_regeneration=regeneration)
+        values.update(comparator_noise=noise_value, comparator_delay=delay, comparator_regeneration=regeneration)
         parameters[rate] = values
 
         tag = f"{rate / 1e3:g}k"

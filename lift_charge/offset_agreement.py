@@ -29,10 +29,12 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     (folder / "blocks").mkdir(exist_ok=True)
-    parameters = dict(block_params.measure(folder / "blocks", rates=(250e3,))[250e3])
-
-    # The transistors' transient has no noise, so neither has the model here.
-    parameters["comparator_noise"] = 0.0
+    # The transistors' transient has no noise, so neither has the model here,
+    # and the noise deck is left out. The delay trials are left out too: a DC
+    # transfer depends on the delay only where a decision takes half a clock
+    # period, which at zero delay never happens and at the measured one needs
+    # an overdrive under 1e-100 V.
+    parameters = block_params.measure(folder / "blocks", rates=(250e3,), noise=False, delays=False)[250e3]
     vos = comparator_offset(parameters, TRIM_CODE)
     with Model(folder / "model") as model:
         modelled = {code: model_transition(model, parameters, TRIM_CODE, code, (code - 512) * VLSB + 1.5 * vos,

@@ -379,3 +379,49 @@ def test_first_bracket_takes_eleven_trials():
 
     assert transition(decides_high, *TRIP_FIRST, resolution=TRIP_RESOLUTION) == pytest.approx(trip, abs=1e-5)
     assert count[0] == 11
+
+
+# decks that a bench leaves out
+
+def fake_decks(monkeypatch, calls):
+    def sharing(self, rates, processes=None):
+        calls.append("sharing")
+        track = {name: 0.0 for name in ("track_offset", "track_gain_error", "track_cubic", "track_delay",
+                                         "track_delay_square")}
+        return {rate: (list(CAPACITANCES), list(CHARGES), track, 1e-6) for rate in rates}
+
+    def comparator(self, processes=None, delays=True):
+        calls.append(f"comparator delays={delays}")
+        measured = [12.7e-9, 12.4e-9, 11.8e-9, 11.4e-9, 10.8e-9, 10.4e-9]
+        return -18.1e-3, [0.587e-3 * 2 ** bit for bit in range(6)], (measured, (11.6e-9, 0.42e-9)) if delays \
+            else ([], (0.0, 0.0))
+
+    def noise(self, processes=None):
+        calls.append("noise")
+        return 52e-6
+
+    monkeypatch.setattr(block_params.Blocks, "sharing", sharing)
+    monkeypatch.setattr(block_params.Blocks, "comparator", comparator)
+    monkeypatch.setattr(block_params.Blocks, "noise", noise)
+
+
+def test_every_deck_by_default(tmp_path, monkeypatch):
+    calls = []
+    fake_decks(monkeypatch, calls)
+    parameters, figures = block_params.measure_blocks(tmp_path, (250e3, 500e3), "header", "netlist", 1.2)
+    assert sorted(calls) == ["comparator delays=True", "noise", "sharing"]
+    assert parameters[500e3]["comparator_noise"] == pytest.approx(52e-6)
+    assert parameters[250e3]["comparator_delay"] == pytest.approx(11.6e-9)
+    assert figures["decision_outn_10000uv_ns"] == pytest.approx(10.4)
+
+
+def test_noise_and_delays_left_out(tmp_path, monkeypatch):
+    calls = []
+    fake_decks(monkeypatch, calls)
+    parameters, figures = block_params.measure_blocks(tmp_path, (250e3,), "header", "netlist", 1.2,
+                                                      noise=False, delays=False)
+    assert sorted(calls) == ["comparator delays=False", "sharing"]
+    values = parameters[250e3]
+    assert values["comparator_noise"] == values["comparator_delay"] == values["comparator_regeneration"] == 0.0
+    assert values["comparator_trim_step_5"] == pytest.approx(0.587e-3 * 32)
+    assert "comparator_noise_mv" not in figures and "comparator_delay_ns" not in figures
