@@ -60,26 +60,33 @@ xreplica VDDA VDDA replica_source 0 sg13_lv_nmos w=4u l=0.6u ng=2
 .control
 option noinit
 
+* The holds, the clock and the replica are moved with alter, since a reset
+* parses the whole analog core again, about 2.4 s each time.
+
 * end of the window, with the threshold at its own source voltage
-alterparam rhold = 1
+alter rhold_p = 1
+alter rhold_n = 1
 let step = 0
 while step < 4
-  reset
   op
   let latch_vth = @n.xreplica.nsg13_lv_nmos[vth]
   let di_end = v(vdda) - latch_vth
   set di_end = $&di_end
-  alterparam vhold = $di_end
+  alter vhold_p dc = $di_end
+  alter vhold_n dc = $di_end
+  alter vreplica dc = $di_end
   let step = step + 1
 end
 set latch_vth = $&latch_vth
+let clock_high = 2*v(half_d)
+set clock_high = $&clock_high
 
 * integration window from reset at zero input
 * The transient takes a 50 ps maximum step, five times comparator_noise's, to
 * save time. At tt that moved the window by 0.15% and the noise by 0.1%.
-alterparam rhold = 1e15
-alterparam clocked = 1
-reset
+alter rhold_p = 1e15
+alter rhold_n = 1e15
+alter vclock dc = 0
 tran 10p 40n 0 50p
 let di = (v(xcmp.dip) + v(xcmp.din))/2
 meas tran t_edge when v(clkc)=v(half_d) rise=1
@@ -93,10 +100,12 @@ set di_mid = $&di_mid
 set tail_tran = $&tail_tran
 
 * operating point in mid-window
-alterparam rhold = 1
-alterparam clocked = 0
-alterparam vhold = $di_mid
-reset
+alter rhold_p = 1
+alter rhold_n = 1
+alter vclock dc = $clock_high
+alter vhold_p dc = $di_mid
+alter vhold_n dc = $di_mid
+alter vreplica dc = $di_mid
 op
 let tail_op = v(xcmp.tail)
 let tail_ua = -1e6*(i(vhold_p) + i(vhold_n))
