@@ -4,7 +4,7 @@
 * open, PRE high and every sharing switch open. Every trial is one decision
 * from reset at the first clock edge. The input (vtripp, vtripn) and the trim
 * code are moved with alter, which needs no reset.
-.param edge=2n outp_before=0
+.param edge=0.5n outp_before=0
 vtripp pin_p cm dc 0
 vtripn pin_n cm dc 0
 rinp pin_p P 100

@@ -43,6 +43,10 @@ SINE_AMPLITUDE = 0.5
 SINE_SAMPLES = 16
 SINE_FREQUENCY = 7 / 16
 SINE_LENGTH = 8
+# The held runs take a maximum step of 16% of a clock period, 20 ns at
+# 500 kS/s as before and 40 ns at 250 kS/s. 25 ns at 500 kS/s moved the fitted
+# cubic term by 6%, and 100 ns bent the fit.
+HELD_STEP = 0.16
 
 DECKS = ("sharing", "comparator", "noise")
 
@@ -52,12 +56,12 @@ TRIP_RESOLUTION = 10e-6
 # takes 11 trials (22 mV took 12). TRIM = 0 sat between -20.6 and -14.9 mV
 # at the three corners.
 TRIP_FIRST = (-0.0284, -0.008)
-# One decision a trial, from reset at a clock edge 2 ns into the run, so that
-# the run spends its points on the decision. The maximum step is fixed at
+# One decision a trial, from reset at a clock edge 0.5 ns into the run (the
+# deck's edge), so that the run spends its points on the decision. The maximum step is fixed at
 # 0.2 ns: with the default of 1 ns the step sizes followed the input, and the
 # decision flipped back and forth over about 15 uV around the trip point.
-TRIP_EDGE = 2e-9
-TRIP_STOP = 32e-9
+TRIP_EDGE = 0.5e-9
+TRIP_STOP = 30.5e-9
 TRIP_STEP = 0.2e-9
 # A trial stops once the latch and its output have both passed this fraction
 # of the supply on the deciding side.
@@ -423,7 +427,7 @@ class Blocks:
                 frequency = rate * SINE_FREQUENCY
                 session.run(f"alterparam vstep=0\nalterparam amp={SINE_AMPLITUDE}\nalterparam fin={frequency:.9g}\n"
                             f"alterparam length={SINE_LENGTH}\nalterparam dac_on=0\nalterparam short_on=1\nreset")
-                self.transient(session, (SINE_SAMPLES + 1) * SINE_LENGTH * period, 20e-9)
+                self.transient(session, (SINE_SAMPLES + 1) * SINE_LENGTH * period, HELD_STEP * period)
                 columns = self.record(session, f"held_{rate / 1e3:g}k", "v(P) v(N)")
                 time, vpn = column(columns, "time"), column(columns, "p") - column(columns, "n")
                 samples = range(1, SINE_SAMPLES + 1)

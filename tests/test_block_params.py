@@ -228,7 +228,7 @@ def test_trial_that_stalls_is_run_again_finer():
     trials = Trials(session, 1.2)
     assert trials.decides_high(-18.1e-3, 0) is False
     assert trials.retries == 1
-    assert [command for command in session.commands if command.startswith("tran")][-1] == "tran 5e-11 3.2e-08 0 5e-11"
+    assert [command for command in session.commands if command.startswith("tran")][-1] == f"tran 5e-11 {block_params.TRIP_STOP:g} 0 5e-11"
 
 
 def test_trial_with_an_error_fails():
