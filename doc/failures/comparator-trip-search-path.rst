@@ -62,7 +62,8 @@ the decisions at TRIM = 0 and tt went from L to H once between -18.105 and
 ss_cold, two block runs with different first brackets and bit margins gave
 trip points within 3.9 uV of each other for all seven codes (run at commit
 99172c2 on the deck of ``signoff sim ... model_enob --corner ss_cold
---samples 0``).
+--samples 0``). The edge has since moved to 0.5 ns, which left every trip
+point and delay at tt as it was to the last printed digit.
 
 The trip points moved by up to 32 uV, which is what the old searches carried.
 The delays now come from single decisions from reset as well, and are 0.24 ns
@@ -110,6 +111,11 @@ unless a decision takes half a clock period.
 The model kept its trim code at tt (31), and enob_250k and enob_500k moved by
 0.001 and 0.003 bit (model_enob at tt without mismatch, commits a3702c0 and
 99172c2).
+
+The comparator_trim bench already ran on a 0.2 ns step, with its clock edge
+at 10 ns. With the new trials its figures at tt moved by at most 8 uV over
+the eight samples, and no trim code changed (``signoff sim signoff/lift_charge.toml comparator_trim --corner tt
+--samples 8`` at commits a3702c0 and 83b73c2).
 
 For the whole converter
 -----------------------
