@@ -83,11 +83,13 @@ set clock_high = $&clock_high
 
 * integration window from reset at zero input
 * The transient takes a 50 ps maximum step, five times comparator_noise's, to
-* save time. At tt that moved the window by 0.15% and the noise by 0.1%.
+* save time. At tt that moved the window by 0.15% and the noise by 0.1%. It
+* ends at 25 ns, since the window closes by 14 ns even at ss_cold (8.1 ns from
+* the clock edge at 6 ns).
 alter rhold_p = 1e15
 alter rhold_n = 1e15
 alter vclock dc = 0
-tran 10p 40n 0 50p
+tran 10p 25n 0 50p
 let di = (v(xcmp.dip) + v(xcmp.din))/2
 meas tran t_edge when v(clkc)=v(half_d) rise=1
 meas tran t_end when di=$di_end fall=1
