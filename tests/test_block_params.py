@@ -231,6 +231,40 @@ def test_trial_that_stalls_is_run_again_finer():
     assert [command for command in session.commands if command.startswith("tran")][-1] == f"tran 5e-11 {block_params.TRIP_STOP:g} 0 5e-11"
 
 
+class RecordingSession(StoppingSession):
+    """Also writes the outputs of a decision that rises at rise on the given side."""
+
+    def __init__(self, found, rise, side):
+        super().__init__(SimulationError("tran simulation interrupted (after: tran)"), found)
+        self.rise, self.side = rise, side
+
+    def run(self, text):
+        if text.startswith("wrdata"):
+            time = np.linspace(0, self.rise + 1e-9, 400)
+            rising = np.clip((time - self.rise) / 0.2e-9 + 0.5, 0, 1) * 1.2
+            outp, outn = (rising, np.full_like(time, 1.2)) if self.side == "outp" else (np.full_like(time, 1.2), rising)
+            with open(text.split()[1], "w") as handle:
+                handle.write("time v(outp) v(outn)\n")
+                for row in zip(time, outp, outn):
+                    handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+            return []
+        return super().run(text)
+
+
+@pytest.mark.parametrize("side", ["outp", "outn"])
+def test_delay_of_a_trial_from_the_clock_edge(tmp_path, side):
+    found = levels(set_end=1.2, outp_end=1.1) if side == "outp" else levels(clear_end=1.2, outp_end=1.2, outn_end=1.1)
+    session = RecordingSession(found, block_params.TRIP_EDGE + 12.7e-9, side)
+    delay = Trials(session, 1.2).delay(-18.0e-3, 32, side == "outp", tmp_path / "delay.txt")
+    assert delay == pytest.approx(12.7e-9, abs=0.01e-9)
+
+
+def test_delay_against_its_overdrive_fails(tmp_path):
+    session = RecordingSession(levels(clear_end=1.2), 12.7e-9, "outn")
+    with pytest.raises(SimulationError, match="against its overdrive"):
+        Trials(session, 1.2).delay(-17.9e-3, 32, True, tmp_path / "delay.txt")
+
+
 def test_trial_with_an_error_fails():
     session = StoppingSession(SimulationError("Error: no such vector xcmp.set (after: tran)"), levels(set_end=1.2))
     with pytest.raises(SimulationError, match="no such vector"):
