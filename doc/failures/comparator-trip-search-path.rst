@@ -120,11 +120,24 @@ the eight samples, and no trim code changed (``signoff sim signoff/lift_charge.t
 For the whole converter
 -----------------------
 
-The converter session differs from this deck in two ways that matter here.
-Its trials start with ``uic`` from power-down, so the output latch is not
-left at an operating point, but its transient takes a maximum step of 20 ns
-at trtol 7, so a decision on a small residue rests on step sizes chosen by
-the truncation error, which change in jumps with the input. That makes a
-search depend on the inputs it tries. It does not explain two runs with the
-same commands giving different codes, for which the block deck showed no
-cause: separate processes running the same trials agreed bit for bit.
+The converter session differs from this deck in two ways that matter here,
+neither of them measured on the converter in this work. Its trials start with
+``uic`` from power-down, so the output latch starts from zero and has 0.6 us
+before the first decision. Its transient takes a maximum step of 20 ns at
+trtol 7, so a decision on a small residue rests on step sizes chosen by the
+truncation error, the mechanism that made the decisions above flip back and
+forth, and a search on such decisions can depend on the inputs it tries. Two
+runs with the same commands giving different codes need a cause that the
+block deck did not show: separate processes running the same trials agreed
+bit for bit.
+
+The comparator does carry one thing from a decision to the next, through the
+circuit rather than the simulator. In a 4 MHz train on the old deck at the
+0.2 ns step, a decision made 125 ns of reset after one at -10 mV tripped at
+-17.897 mV at TRIM = 0, 0.19 mV above the single decision from the operating
+point (-18.091 mV). The tail node of the input pair, which recovers slowly
+after a decision, sat at 0.46 V at that clock edge against 0.61 V at the
+operating point. The block runs still take single decisions from reset, so
+the model's comparator offset is the one after a long reset, as before the
+MSB decision. Whether this accounts for part of the 0.49 to 0.61 mV by which
+the transistors' transfer offset sits below the model has not been checked.
