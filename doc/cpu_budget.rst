@@ -525,3 +525,84 @@ for 12 minutes at low priority.
 That is still well over the plan's hour and the specification's aim of 30
 minutes. msb_dnl remains the largest item.
 
+
+The block runs and the comparator trim, cut again
+-------------------------------------------------
+
+The comparator trials of the block runs and of comparator_trim now start from
+a held output latch with the clock edge early in the run, on a fixed 0.2 ns
+step, and stop at the decision (failure note on comparator trip points that
+followed the search). A trip trial in the analog core takes about 1.4
+CPU-seconds at tt, a third of it in its operating point, against 2.2 to 3 s
+before. The six delays come from single decisions instead of a 4 MHz train of 8500 time
+points. In the sharing deck the DAC's pulses set no breakpoints in the
+track-and-hold runs, and the held run at 250 kS/s takes a 40 ns maximum
+step. The noise deck moves its holds and its clock with ``alter`` instead of
+parsing the analog core again (2.7 s each time) and ends its window
+transient at 25 ns. comparator_trim centres each search on the trip points
+it has already found and rules out a neighbouring code with one or two
+decisions, which takes 37 to 49 trials a sample at tt against 68 to 92.
+offset_agreement leaves out the noise deck and the delay trials, and runs the
+sharing deck at 250 kS/s alone, as before.
+
+The CPU below is the user time from ``/usr/bin/time -v`` of ``signoff sim
+signoff/lift_charge.toml BENCH --corner CORNER`` (``-j 1`` for model_enob,
+``-j 2`` for comparator_trim), before on commit a3702c0 and after on commit
+60ce497, whose code the later commits of this work leave as it is. The runs
+shared the machine with up to five other simulations, so the same run varies
+by 20 to 30%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - model_enob, tt, no mismatch, run one after the other
+     - 398 s
+     - 250 s
+   * - model_enob, tt, 3 samples
+     - 1047 s
+     - 657 s
+   * - model_enob, ss_cold, 3 samples
+     - 1005 s
+     - 722 s
+   * - comparator_trim, tt, 8 samples
+     - 511 s
+     - 79 s
+   * - comparator_trim, ss_cold, 8 samples
+     - 958 s
+     - 143 s
+
+One deck at a time at tt without mismatch, from a script that runs the
+decks of block_params as the bench does, two at once on a machine with few
+other runs, took the CPU below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Before
+     - After
+   * - comparator (trip searches and delays)
+     - 163 s
+     - 75 s
+   * - sharing and held sine, both rates
+     - 118 s
+     - 105 s
+   * - noise
+     - 25 s
+     - 11 to 15 s
+
+So one set of block runs takes about three fifths of its CPU before, not the
+half that was aimed at. The sharing deck is now the largest part, and most of
+it is the two held-sine runs: each of their 17 samples has four clusters of
+time points at the edges of TRACK, PRE and the residue short, and every time
+point evaluates the DAC's 336 transistors, which the kit's mismatch order
+keeps in every deck. Moving the end of the residue short onto the next
+TRACK edge saved 3.4% of the held run's iterations, a static PRE 3%, and a
+25 ns step at 500 kS/s moved the fitted cubic term by 6%, so none of them
+was kept. The figures that the block runs feed stayed put against the runs
+of 99172c2, the first with the new trials: the same trip points and DAC
+weights, the track-and-hold fit within a few uV, and the same trim codes and
+ENOB at tt without mismatch.
