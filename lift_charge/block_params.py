@@ -54,12 +54,14 @@ DECKS = ("sharing", "comparator", "noise")
 TRIP_RESOLUTION = 10e-6
 # The first bracket is 20.4 mV wide, just under 2048 resolutions, so it
 # takes 11 trials (22 mV took 12). TRIM = 0 sat between -20.6 and -14.9 mV
-# at the three corners.
+# at the three corners. A bank that puts it outside costs a widening, and
+# every later bracket follows the trip points already found.
 TRIP_FIRST = (-0.0284, -0.008)
 # One decision a trial, from reset at a clock edge 0.5 ns into the run (the
-# deck's edge), so that the run spends its points on the decision. The maximum step is fixed at
-# 0.2 ns: with the default of 1 ns the step sizes followed the input, and the
-# decision flipped back and forth over about 15 uV around the trip point.
+# deck's edge), so that the run spends its points on the decision. The
+# maximum step is fixed at 0.2 ns: with the default of 1 ns the step sizes
+# followed the input, and the decision flipped back and forth over about
+# 15 uV around the trip point.
 TRIP_EDGE = 0.5e-9
 TRIP_STOP = 30.5e-9
 TRIP_STEP = 0.2e-9

@@ -228,7 +228,8 @@ def test_trial_that_stalls_is_run_again_finer():
     trials = Trials(session, 1.2)
     assert trials.decides_high(-18.1e-3, 0) is False
     assert trials.retries == 1
-    assert [command for command in session.commands if command.startswith("tran")][-1] == f"tran 5e-11 {block_params.TRIP_STOP:g} 0 5e-11"
+    retry = [command for command in session.commands if command.startswith("tran")][-1]
+    assert retry == f"tran 5e-11 {block_params.TRIP_STOP:g} 0 5e-11"
 
 
 class RecordingSession(StoppingSession):
@@ -253,7 +254,10 @@ class RecordingSession(StoppingSession):
 
 @pytest.mark.parametrize("side", ["outp", "outn"])
 def test_delay_of_a_trial_from_the_clock_edge(tmp_path, side):
-    found = levels(set_end=1.2, outp_end=1.1) if side == "outp" else levels(clear_end=1.2, outp_end=1.2, outn_end=1.1)
+    if side == "outp":
+        found = levels(set_end=1.2, outp_end=1.1)
+    else:
+        found = levels(clear_end=1.2, outp_end=1.2, outn_end=1.1)
     session = RecordingSession(found, block_params.TRIP_EDGE + 12.7e-9, side)
     delay = Trials(session, 1.2).delay(-18.0e-3, 32, side == "outp", tmp_path / "delay.txt")
     assert delay == pytest.approx(12.7e-9, abs=0.01e-9)
