@@ -12,12 +12,13 @@ W_MIN = 0.15
 # the small-bit sizes, which were set on C0 for gate ramps as even as C8's.
 # A series device narrower than the minimum is made up by a longer channel.
 SHARE_N = 15.36      # sharing nmos, and the pmos beside it
+SHARE_PMOS_L = 0.40  # sharing pmos length, against leakage at 1.08 V
 PRE_W = 1.02         # bottom plate precharge nmos
-NAND_N = 0.30        # pmos gate: series pull-down sets the closing ramp
-NAND_P = 1.50
+NAND_N = 0.90        # pmos gate: series pull-down sets the closing ramp
+NAND_P = 4.50
 NOR_P = 0.75         # nmos gate: series pull-up sets the closing ramp
 NOR_N = 0.75
-SMALL_NAND_N = 0.017
+SMALL_NAND_N = 0.034
 SMALL_NOR_P = 0.45
 SMALL_NOR_N = 0.25
 DELAY_L = 6.0        # length of the weak pull-down that delays the connect
@@ -74,7 +75,8 @@ def nor2(name, out, a, b, wn, wp, reason):
 def gate(name, plate, node, gn, gp, wn, wp, reason):
     # drain on P or N: with even ng it is the inner, smaller diffusion
     return [nmos(name + "n", node, gn, plate, um(wn), reason, ng=2 if wn >= 2.5 else 1),
-            pmos(name + "p", node, gp, plate, um(wp), reason, ng=2 if wp >= 2.5 else 1)]
+            pmos(name + "p", node, gp, plate, um(wp), reason, l=f"{SHARE_PMOS_L:.2f}u",
+                 ng=2 if wp >= 2.5 else 1)]
 
 
 def bit(k):
@@ -97,14 +99,20 @@ def bit(k):
     # C. It is one finger, because a folded pmos shares its drain diffusion,
     # which gives the large bits less junction per unit and moved the MSB by
     # 0.3 LSB. The bottom nmos stays narrow, since it leaks out of N or P for
-    # the rest of the conversion (1 nA/um at ff_hot), while VDDA above VREF
-    # holds the pmos off.
+    # the rest of the conversion (1 nA/um at ff_hot). The top pmos keeps the
+    # minimum length: at 0.40 um its larger channel charge lifted the floating
+    # plates further above VREF and made the MSB heavier at ff, 1.08 V, 85 C.
     out += ["* precharge"]
     top_w = W_MIN * 2 ** k
     out += [pmos(f"pt{k}", top, "pre_p", "VREF", um(top_w), "W_MIN per unit, one finger"),
             nmos(f"pb{k}", bot, "pre_n", "VSS", um(PRE_W * scale), "scaled with C above the minimum"),
             ""]
 
+    # A waiting top plate sits near VREF under pmos gates at VDDA, so at
+    # 1.08 V these pmos are held off by 80 mV only, and at ff and 85 C they
+    # leak waiting charge into P and N. At SHARE_PMOS_L they leak about ten
+    # times less. The bottom plate pmos are as long, so that both plates of a
+    # bit draw the same channel charge when they close.
     out += ["* sharing"]
     w = SHARE_N * scale
     reason = "scaled with C"
@@ -128,7 +136,10 @@ def bit(k):
 
     # The pmos and nmos gates of a path ramp together from two gates in
     # parallel. A plate pair floats on a few tens of fF, so a lead of either
-    # gate pulls it past a rail.
+    # gate pulls it past a rail. The NAND gates are three times the NOR
+    # gates' strength because the long sharing pmos have three times the
+    # gate area, and twice on the small bits, where the fixed overlap and
+    # wiring are a larger part of the load.
     out += ["* gate drivers, one for both plates of a polarity"]
     reason = "scaled with its gate load"
     nand_n, nand_p = max(NAND_N * scale, SMALL_NAND_N), NAND_P * scale
@@ -154,15 +165,28 @@ def cell():
              "xwn N VSS cparasitic c=30f $ same as P",
              "",
              "* precharge driver, shared by every capacitor",
-             "* pre_p follows pre_n, so that the bottom plate switch closes first and opens first."]
+             "* pre_p follows pre_n, so that the bottom plate switch closes first and opens first.",
+             "* pre_p rises slowly, because the top plates float with their bottom plates",
+             "* when it rises. On a fast edge the overlap of the top switch kicked them 50 to",
+             "* 90 mV above VREF, which at 1.08 V leaves no hold-off on the pmos at the top",
+             "* plate. On the slow edge the switch bleeds that charge back to VREF while it",
+             "* turns off. The first connect (conb8 falling) pulls pre_p up firmly before C8",
+             "* is shared, so that the top plate swings cannot couple it down."]
     lines += inverter("pr1", "pre_x", "PRE", "0.30u", "0.60u", "drives one inverter")
     lines += inverter("pr2", "pre_n", "pre_x", "0.30u", "0.60u", "nine small nmos gates")
-    lines += inverter("pr3", "pre_p", "pre_n", "0.30u", "0.60u", "77 um of top switch gate")
+    lines += [pmos("pr3p", "pre_p", "pre_n", "VDDA", "0.15u", "slow rise, about 150 ns", l="5.0u"),
+              nmos("pr3n", "pre_p", "pre_n", "VSS", "0.30u", "77 um of top switch gate")]
     lines += ["xwpren pre_n VSS cparasitic c=10f $ runs past all nine capacitors",
               "xwprep pre_p VSS cparasitic c=10f $ runs past all nine capacitors",
               ""]
     for k in reversed(range(BITS)):
         lines += bit(k)
+
+    # Devices added after the first cut go last, so that every earlier device
+    # keeps its mismatch draw in the fixed-seed samples.
+    lines += ["* precharge hold",
+              pmos("pre_hold", "pre_p", "conb8", "VDDA", "0.60u", "finishes the rise at the first connect"),
+              ""]
     lines.append(".ends cs_dac")
     return "\n".join(lines)
 
