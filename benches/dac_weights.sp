@@ -149,6 +149,12 @@ rpol2 pol2_src pol2_l 100
 rpol1 pol1_src pol1_l 100
 rpol0 pol0_src pol0_l 100
 
+* The comparator's output latch holds whatever it had, and the operating
+* point can leave it at its balance point. It then flips some 15 ns into the
+* run, and at ff_hot sample 2 the step control gave up there. Starting it set
+* avoids that, and the latch is not read.
+.ic v(xcmp.hold_n)=0 v(xcmp.hold_p)={vdd}
+
 .save v(P) v(N)
 
 .tran 1n 11.4u
