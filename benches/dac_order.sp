@@ -1,6 +1,6 @@
 cs_dac switch order: polarity before connect, break-before-make, plate excursion
 
-xdut P N VREF PRE CON0 0 0 0 0 0 0 0 CON8 POL0 0 0 0 0 0 0 0 POL8 VDDA 0 cs_dac
+xdut P N VREF PRE 0 CON0 0 0 0 0 0 0 0 CON8 POL0 0 0 0 0 0 0 0 POL8 VDDA 0 cs_dac
 
 * supplies
 vdda VDDA 0 {vdd}

@@ -1,6 +1,6 @@
 cs_dac settling: precharge of C8 through the reference, then sharing of C8 onto P and N
 
-xdut P N VREF PRE 0 0 0 0 0 0 0 0 CON8 0 0 0 0 0 0 0 0 POL8 VDDA 0 cs_dac
+xdut P N VREF PRE 0 0 0 0 0 0 0 0 0 CON8 0 0 0 0 0 0 0 0 POL8 VDDA 0 cs_dac
 
 * supplies
 vdda VDDA 0 {vdd}

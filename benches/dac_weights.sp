@@ -4,7 +4,7 @@ DAC and track-and-hold alone: MSB weight error from the sharing sequences of cod
 * random ahead of it, so that a mismatch sample draws the same capacitors and
 * transistors as the same sample of the whole converter.
 xth INP INN P N TRACK VDDA VSS track_hold
-xdac P N VREF PRE
+xdac P N VREF PRE VSS
 + CON0 CON1 CON2 CON3 CON4 CON5 CON6 CON7 CON8
 + POL0 POL1 POL2 POL3 POL4 POL5 POL6 POL7 POL8 VDDA VSS cs_dac
 xcmp P N CLKC OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDDA VSS comparator

@@ -29,13 +29,15 @@ xopre PRE low VDDD 0 sg13g2_buf_2
 xoclkc CLKC low VDDD 0 sg13g2_buf_2
 xocon CON low VDDD 0 sg13g2_buf_1
 xopol POL low VDDD 0 sg13g2_buf_1
+vhigh high 0 {vddd}
+xipd PD high VDDD 0 sg13g2_buf_1
 
 * trim code 32 on pins
 vtrim_low trim_low 0 0
 vtrim_high trim_high 0 {vddd}
 
 xth INP INN P N TRACK vdda_th 0 track_hold
-xdac P N VREF PRE CON CON CON CON CON CON CON CON CON POL POL POL POL POL POL POL POL POL vdda_dac 0 cs_dac
+xdac P N VREF PRE PD CON CON CON CON CON CON CON CON CON POL POL POL POL POL POL POL POL POL vdda_dac 0 cs_dac
 xcmp P N CLKC OUTP OUTN trim_low trim_low trim_low trim_low trim_low trim_high vdda_cmp 0 comparator
 xicmp comp_b OUTP VDDD 0 sg13g2_buf_1
 xicmpn compn_b OUTN VDDD 0 sg13g2_buf_1

@@ -16,12 +16,13 @@ SHARE_PMOS_L = 0.40  # sharing pmos length, against leakage at 1.08 V
 PRE_W = 1.02         # bottom plate precharge nmos
 NAND_N = 0.90        # pmos gate: series pull-down sets the closing ramp
 NAND_P = 4.50
-NOR_P = 0.75         # nmos gate: series pull-up sets the closing ramp
+NOR_P = 0.90         # nmos gate: series pull-up sets the closing ramp
 NOR_N = 0.75
 SMALL_NAND_N = 0.034
-SMALL_NOR_P = 0.45
+SMALL_NOR_P = 0.54
 SMALL_NOR_N = 0.25
 DELAY_L = 6.0        # length of the weak pull-down that delays the connect
+HEADER_L = 0.40      # power-down headers, long because a long pmos leaks less
 
 
 def um(value):
@@ -38,9 +39,9 @@ def pmos(name, d, g, s, w, reason, l="0.13u", ng=1):
     return f"xm{name} {d} {g} {s} VDDA sg13_lv_pmos w={w} l={l}{fingers} $ {reason}"
 
 
-def inverter(name, out, inp, wn, wp, reason):
-    return [pmos(name + "p", out, inp, "VDDA", wp, reason),
-            nmos(name + "n", out, inp, "VSS", wn, reason)]
+def inverter(name, out, inp, wn, wp, reason, vdd="VDDA", vss="VSS"):
+    return [pmos(name + "p", out, inp, vdd, wp, reason),
+            nmos(name + "n", out, inp, vss, wn, reason)]
 
 
 def length(w):
@@ -58,15 +59,15 @@ def weak_nmos(name, d, g, s, w, reason):
             nmos(name + "2", name + "_half", g, s, um(w), reason, l=half)]
 
 
-def nand2(name, out, a, b, wn, wp, reason):
+def nand2(name, out, a, b, wn, wp, reason, vss="VSS"):
     return [pmos(name + "pa", out, a, "VDDA", um(wp), reason),
             pmos(name + "pb", out, b, "VDDA", um(wp), reason),
             *weak_nmos(name + "na", out, a, name + "_mid", wn, reason),
-            *weak_nmos(name + "nb", name + "_mid", b, "VSS", wn, reason)]
+            *weak_nmos(name + "nb", name + "_mid", b, vss, wn, reason)]
 
 
-def nor2(name, out, a, b, wn, wp, reason):
-    return [pmos(name + "pa", name + "_mid", a, "VDDA", um(wp), reason, l=length(wp)),
+def nor2(name, out, a, b, wn, wp, reason, vdd="VDDA"):
+    return [pmos(name + "pa", name + "_mid", a, vdd, um(wp), reason, l=length(wp)),
             pmos(name + "pb", out, b, name + "_mid", um(wp), reason, l=length(wp)),
             nmos(name + "na", out, a, "VSS", um(wn), reason),
             nmos(name + "nb", out, b, "VSS", um(wn), reason)]
@@ -125,35 +126,55 @@ def bit(k):
     # The weak pull-down makes the delay: conb falls slowly when CON rises,
     # and rises at once when CON falls, so the switches open without delay.
     out += ["* connect delay"]
+    logic_vss, logic_vdd = f"logic_vss{k}", f"logic_vdd{k}"
     out += [pmos(f"dly{k}p", conb, con, "VDDA", "0.30u", "fast rise, opens the switches"),
-            nmos(f"dly{k}n", conb, con, "VSS", "0.15u", "weak pull-down sets the closing delay",
+            nmos(f"dly{k}n", conb, con, logic_vss, "0.15u", "weak pull-down sets the closing delay",
                  l=f"{DELAY_L:.1f}u"),
             f"xcd{k} {conb} VSS cap_cmim w=2u l=2u $ delay load, linear and corner-stable"]
-    out += inverter(f"cd{k}", cond, conb, "0.30u", "0.60u", "two NAND2 inputs and one inverter")
-    out += inverter(f"cb{k}", condb, cond, "0.30u", "0.60u", "two NOR2 inputs")
-    out += inverter(f"pi{k}", polb, pol, um(0.3 * scale), um(0.6 * scale), "one NAND2 and one NOR2 input")
+    out += inverter(f"cd{k}", cond, conb, "0.30u", "0.60u", "two NAND2 inputs and one inverter",
+                    vdd=logic_vdd)
+    out += inverter(f"cb{k}", condb, cond, "0.30u", "0.60u", "two NOR2 inputs", vss=logic_vss)
+    out += inverter(f"pi{k}", polb, pol, um(0.3 * scale), um(0.6 * scale), "one NAND2 and one NOR2 input",
+                    vss=logic_vss)
     out.append("")
 
     # The pmos and nmos gates of a path ramp together from two gates in
     # parallel. A plate pair floats on a few tens of fF, so a lead of either
-    # gate pulls it past a rail. The NAND gates are three times the NOR
-    # gates' strength because the long sharing pmos have three times the
-    # gate area, and twice on the small bits, where the fixed overlap and
-    # wiring are a larger part of the load.
+    # gate pulls it past a rail. The NAND gates are three times their first
+    # size because the long sharing pmos have three times the gate area, and
+    # twice on the small bits, where the fixed overlap and wiring are a larger
+    # part of the load. The NOR pull-ups are a fifth stronger than at first to
+    # make up for their power-down header.
     out += ["* gate drivers, one for both plates of a polarity"]
     reason = "scaled with its gate load"
     nand_n, nand_p = max(NAND_N * scale, SMALL_NAND_N), NAND_P * scale
     nor_n, nor_p = max(NOR_N * scale, SMALL_NOR_N), max(NOR_P * scale, SMALL_NOR_P)
-    out += nand2(f"pd{k}", sp_dir, cond, polb, nand_n, nand_p, reason)
-    out += nor2(f"nd{k}", sn_dir, condb, pol, nor_n, nor_p, reason)
-    out += nand2(f"pr{k}", sp_rev, cond, pol, nand_n, nand_p, reason)
-    out += nor2(f"nr{k}", sn_rev, condb, polb, nor_n, nor_p, reason)
+    out += nand2(f"pd{k}", sp_dir, cond, polb, nand_n, nand_p, reason, vss=f"nand_vss{k}")
+    out += nor2(f"nd{k}", sn_dir, condb, pol, nor_n, nor_p, reason, vdd=f"nor_vdd{k}")
+    out += nand2(f"pr{k}", sp_rev, cond, pol, nand_n, nand_p, reason, vss=f"nand_vss{k}")
+    out += nor2(f"nr{k}", sn_rev, condb, polb, nor_n, nor_p, reason, vdd=f"nor_vdd{k}")
     out.append("")
     return out
 
 
+def power_down(k):
+    # Only the half of each gate that is off in power-down is cut, so every
+    # node keeps being driven to its power-down level: the NAND outputs high
+    # (pmos switches open), the NOR outputs low (nmos switches open).
+    scale = 2.0 ** (k - 8)
+    nand_n = max(NAND_N * scale, SMALL_NAND_N)
+    nor_p = max(NOR_P * scale, SMALL_NOR_P)
+    return [f"* C{k} drivers",
+            nmos(f"fn{k}", f"nand_vss{k}", "pdb", "VSS", um(2 * nand_n), "twice the series pair"),
+            pmos(f"hn{k}", f"nor_vdd{k}", "PD", "VDDA", um(4 * nor_p), "four times the series pair",
+                 l=f"{HEADER_L:.2f}u"),
+            nmos(f"fl{k}", f"logic_vss{k}", "pdb", "VSS", "0.30u", "connect delay, condb and polb pull-downs"),
+            pmos(f"hl{k}", f"logic_vdd{k}", "PD", "VDDA", "1.20u", "twice the cond pull-up", l=f"{HEADER_L:.2f}u"),
+            ""]
+
+
 def cell():
-    ports = ["P", "N", "VREF", "PRE"] + [f"CON{k}" for k in range(BITS)] \
+    ports = ["P", "N", "VREF", "PRE", "PD"] + [f"CON{k}" for k in range(BITS)] \
         + [f"POL{k}" for k in range(BITS)] + ["VDDA", "VSS"]
     lines = ["* cs_dac: generated by cells/gen_cs_dac.py, do not edit by hand",
              "* python3 cells/gen_cs_dac.py > cells/cs_dac.spice",
@@ -167,15 +188,16 @@ def cell():
              "* precharge driver, shared by every capacitor",
              "* pre_p follows pre_n, so that the bottom plate switch closes first and opens first.",
              "* pre_p rises slowly, because the top plates float with their bottom plates",
-             "* when it rises. On a fast edge the overlap of the top switch kicked them 50 to",
+             "* when it rises. On a fast edge the overlap of the top switch kicked them 20 to",
              "* 90 mV above VREF, which at 1.08 V leaves no hold-off on the pmos at the top",
              "* plate. On the slow edge the switch bleeds that charge back to VREF while it",
              "* turns off. The first connect (conb8 falling) pulls pre_p up firmly before C8",
-             "* is shared, so that the top plate swings cannot couple it down."]
-    lines += inverter("pr1", "pre_x", "PRE", "0.30u", "0.60u", "drives one inverter")
-    lines += inverter("pr2", "pre_n", "pre_x", "0.30u", "0.60u", "nine small nmos gates")
-    lines += [pmos("pr3p", "pre_p", "pre_n", "VDDA", "0.15u", "slow rise, about 150 ns", l="5.0u"),
-              nmos("pr3n", "pre_p", "pre_n", "VSS", "0.30u", "77 um of top switch gate")]
+             "* is shared, so that the top plate swings cannot couple it down, and finishes",
+             "* the edge when a fast clock brings the first connect sooner."]
+    lines += inverter("pr1", "pre_x", "PRE", "0.30u", "0.60u", "drives one inverter", vss="pre_vss")
+    lines += inverter("pr2", "pre_n", "pre_x", "0.30u", "0.60u", "nine small nmos gates", vdd="pre_vdd")
+    lines += [pmos("pr3p", "pre_p", "pre_n", "VDDA", "0.15u", "slow rise, about 200 ns", l="6.0u"),
+              nmos("pr3n", "pre_p", "pre_n", "pre_vss", "0.30u", "77 um of top switch gate")]
     lines += ["xwpren pre_n VSS cparasitic c=10f $ runs past all nine capacitors",
               "xwprep pre_p VSS cparasitic c=10f $ runs past all nine capacitors",
               ""]
@@ -186,7 +208,16 @@ def cell():
     # keeps its mismatch draw in the fixed-seed samples.
     lines += ["* precharge hold",
               pmos("pre_hold", "pre_p", "conb8", "VDDA", "0.60u", "finishes the rise at the first connect"),
+              "",
+              "* power-down footers and headers of the switch drivers",
+              pmos("pdbp", "pdb", "PD", "VDDA", "0.30u", "long against its own leakage", l="0.40u"),
+              nmos("pdbn", "pdb", "PD", "VSS", "0.30u", "drives the footer gates"),
+              "xwpdb pdb VSS cparasitic c=10f $ runs along the switch row",
+              nmos("fpre", "pre_vss", "pdb", "VSS", "0.60u", "two 0.3 um pull-downs"),
+              pmos("hpre", "pre_vdd", "PD", "VDDA", "2.40u", "about the pre_n pull-up", l=f"{HEADER_L:.2f}u"),
               ""]
+    for k in reversed(range(BITS)):
+        lines += power_down(k)
     lines.append(".ends cs_dac")
     return "\n".join(lines)
 

@@ -5,7 +5,7 @@
 
 * analog core
 xth INP INN P N TRACK VDDA VSS track_hold
-xdac P N VREF PRE
+xdac P N VREF PRE PD_B
 + CON0 CON1 CON2 CON3 CON4 CON5 CON6 CON7 CON8
 + POL0 POL1 POL2 POL3 POL4 POL5 POL6 POL7 POL8 VDDA VSS cs_dac
 xcmp P N CLKC OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDDA VSS comparator
@@ -19,6 +19,7 @@ xwcmpn OUTN VSS cparasitic c=5f
 xwtrack TRACK VSS cparasitic c=10f
 xwpre PRE VSS cparasitic c=20f
 xwclkc CLKC VSS cparasitic c=10f
+xwpd PD_B VSS cparasitic c=10f
 xwcon0 CON0 VSS cparasitic c=10f
 xwcon1 CON1 VSS cparasitic c=10f
 xwcon2 CON2 VSS cparasitic c=10f
