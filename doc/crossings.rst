@@ -14,7 +14,10 @@ ss_cold itself. One dc_linearity run at 8 MHz (500 kS/s) was made at ss_cold.
 corners to the sign-off configuration, and writes a summary to
 build/crossings/. Every figure below comes from that run, on the schematic of
 track_hold and cs_dac and the extracted comparator, nominal, no mismatch,
-except where a row names its samples.
+except where a row names its samples. The two DAC rows come from the DAC
+mended for the fast, hot, low-supply case (commit db95417, ``signoff sim
+runs/crossings.toml dac_settle --corner ff_hot_low,ss_cold_bcs,ff_hot_wcs``
+and the same for dac_weights).
 
 Results
 -------
@@ -31,13 +34,13 @@ Results
      - 0.018, 0.0004 LSB
      - 0.0002, 0.095 LSB
    * - dac_settle: precharge error, sharing error after 125 ns
-     - 0.009, 0.145 LSB
-     - 0.006, 0.0006 LSB
-     - 0.005, 0.064 LSB
+     - 0.002, 0.101 LSB
+     - 0.006, 0.0007 LSB
+     - 0.004, 0.070 LSB
    * - dac_weights: MSB weight error (row dac_msb_weight, at most 0.1 LSB)
-     - +0.491 LSB, missed
-     - +0.007 LSB
-     - -0.006 LSB
+     - +0.032 LSB (+0.491 LSB before the mend)
+     - -0.034 LSB
+     - -0.037 LSB
    * - comparator_trip: largest trim step (row trim_carry_step, at most
        0.7 mV)
      - 0.674 mV
@@ -64,19 +67,14 @@ reset hold at the slowest corner.
 Misses
 ------
 
-At ff_hot_low the MSB is 0.49 LSB heavy. The capacitors that wait for their
-turn keep their top plates at VREF, 1.0 V, while the gates of their pmos
-sharing switches sit at VDDA. At 1.08 V that holds the pmos off by only
-80 mV, and at 85 C on the fast corner those switches leak from the waiting
-top plates into P and N, so the low bits lose charge before they are
-shared and the MSB reads heavy. At 1.32 V the same switches are held off by
-0.32 V and the error is -0.018 LSB. A throwaway copy of the DAC with the
-top-plate pmos sharing switches at l = 0.4 um, where this kit's pmos leaks
-about ten times less, gave +0.217 LSB, so the leak of those switches is
-about half of it. The rest is not found yet. The case stays on the pending
-list with its figure, and the mend (a longer or stacked top-plate switch
-that still settles in 125 ns, or a sharing switch held off from a level
-above VREF) is not built.
+At ff_hot_low the MSB was 0.49 LSB heavy. At 1.08 V the pmos switches at
+the top plates of the waiting capacitors, and the top precharge pmos, are held
+off from VREF by only 80 mV, and the precharge pmos lifted the floating
+plates by 20 to 90 mV as it opened. The sharing pmos are now 0.40 um long and
+pre_p rises over about 200 ns, which gives +0.032 LSB. The case is kept in CI
+by the own row dac_msb_weight_low_supply (dac_weights at ff_hot with both
+supplies at 1.08 V), and the failure note on leakage of the waiting DAC
+plates gives the split and the attempts that did not work.
 
 At ss_cold_bcs the trim reaches only 14.1 mV each way. Fast passives with
 slow transistors give the smallest trim gain of all, and the trim gain at

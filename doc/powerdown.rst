@@ -6,14 +6,53 @@ so what the analog supply and the reference draw is leakage. The
 specification's stretch row asks for 100 nA at 85 C at the fast corner. The
 converter's powerdown bench gave 230 nA at ff_hot in the first cut.
 
+The DAC's power-down input
+--------------------------
+
+cs_dac has a PD input, wired in sar_adc to PD_B, the PD pin through a kit
+buffer on VDDD (VDDD equals VDDA at every corner). It takes effect at once,
+while the logic follows two clock edges later. Inside the DAC, PD and its
+complement pdb switch a footer under every gate whose output is high in
+power-down and a header over every gate whose output is low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Level in power-down
+     - Cut by
+   * - NAND drivers of the pmos switches (sp_dir, sp_rev)
+     - high, switch open
+     - footer under the nmos pair, twice its width
+   * - NOR drivers of the nmos switches (sn_dir, sn_rev)
+     - low, switch open
+     - header over the pmos pair, four times its width at 0.40 um
+   * - connect delay pull-down, condb and polb inverters
+     - high
+     - one 0.30 um footer a bit
+   * - cond inverter
+     - low
+     - 1.20/0.40 um header
+   * - precharge drivers pre_x and pre_p, pre_n
+     - high, low
+     - footer, header
+
+Only the half of a gate that is off in power-down is cut, so every node is
+still driven to its power-down level and no switch closes or floats. If PD
+rises in the middle of a conversion, a closed switch stays closed until the
+logic clears CON, and then opens through the uncut half of its driver. The
+headers are long because a long pmos of this kit leaks less, and the
+footers are short because a long nmos leaks more.
+
 By block
 --------
 
 The powerdown_blocks bench wires track_hold, cs_dac and the comparator as
-in the converter, each on its own VDDA branch, holds every control input at
-its power-down level through the kit's buffers, and averages each branch over
-the same window as the powerdown bench. At ff_hot, on the DAC of the first
-cut:
+in the converter, each on its own VDDA branch, holds every control input
+(PD high) at its power-down level through the kit's buffers, and averages
+each branch over the same window as the powerdown bench. At ff_hot, on
+commit db95417 (``signoff sim signoff/lift_charge.toml powerdown_blocks
+--corner ff_hot``):
 
 .. list-table::
    :header-rows: 1
@@ -23,63 +62,54 @@ cut:
    * - track_hold
      - 8.2 nA
    * - cs_dac from VDDA
-     - 154.9 nA
+     - 24.7 nA
    * - cs_dac from VREF
-     - below 0.01 nA
+     - below 0.2 nA
    * - comparator
-     - 67.4 nA
+     - 66.8 nA
    * - sum
-     - 230.5 nA
+     - 99.5 nA
 
-The sum agrees with the powerdown bench, so the logic boundary cells (on
-VDDD, outside the row) and the wiring add nothing to it. The DAC draws two
-thirds. Removing groups of its devices in throwaway copies of the netlist
-(powerdown_blocks at ff_hot, on the DAC with the wider top precharge
-switches, 155.9 nA) shows where it goes:
+The powerdown bench on the same commit gives 99.52 nA at ff_hot, so the
+stretch row is met by 0.5 nA. Most of what is left is the comparator's.
+
+How the DAC got there
+---------------------
+
+The first cut's DAC drew 154.9 nA, nearly all of it in the logic of the
+switch drivers. In this kit an nmos leaks more as its channel gets longer,
+because its threshold falls with length: at ff_hot a 1 um wide nmos leaks
+1.9 nA at l = 0.13 um and 12 nA at l = 0.4 um, while a pmos leaks 4.3 and
+0.4 nA. Splitting the long, weak NAND pull-downs of the small bits into two
+series halves brought the DAC to 124.0 nA. The longer sharing pmos for the
+fast, hot, low-supply case need NAND drivers three times as strong, which
+raised it to 115.9 nA before the power-down input went in. Each step below is
+a powerdown_blocks run at ff_hot:
 
 .. list-table::
    :header-rows: 1
 
-   * - Removed
+   * - Attempt
      - cs_dac from VDDA
-   * - nothing
-     - 155.9 nA
-   * - the NAND gates of the switch drivers
-     - 85.7 nA
-   * - the NOR gates of the switch drivers
-     - 129.3 nA
-   * - the nine connect-delay nmos (0.15/6 um), on the first cut's DAC
-     - 133.2 nA, from 154.9 nA
-   * - the precharge drivers
-     - 142.4 nA
-   * - the sharing switches, on the first cut's DAC
-     - 151.8 nA, from 154.9 nA
-   * - the precharge switches
-     - 154.8 nA
+   * - footers four times the NAND pair, headers four times the NOR pair and
+       twice the cond pull-up, all 0.13 um long
+     - 40.6 nA
+   * - headers 0.40 um long at twice the width
+     - 30.5 nA
+   * - NAND footers twice the pair, headers four times the NOR pair and
+       twice the cond pull-up at 0.40 um, logic footers 0.30 um, NOR
+       pull-ups a fifth stronger (commit db95417)
+     - 24.7 nA
 
-So the leakage is in the logic of the switch drivers, not in the switches.
-The NAND gates of the small bits have a weak pull-down, made of a narrow
-nmos with a long channel (up to 1.15 um) to slow the closing ramp of the
-pmos switch. In this kit an nmos leaks more as its channel gets longer,
-because its threshold falls with length: at ff_hot a 1 um wide nmos leaks
-1.9 nA at l = 0.13 um and 12 nA at l = 0.4 um, while a pmos leaks 4.3 and
-0.4 nA.
+In a stack of two off devices the current is set by the one that leaks
+less, so the second and third attempts made the headers and footers
+themselves leak less. Of the 24.7 nA that remain, about 9.7 nA pass the
+headers (NOR drivers, cond inverters and precharge driver), 4.6 nA the NAND
+footers and 5.6 nA the logic footers, and about 5 nA is junction leakage.
 
-The attempt
------------
-
-We split each weak NAND nmos of 0.5 um length or more into two series halves
-of the same total length. The pull-down stays about as weak, and two off
-devices in series leak far less than one. On the same netlist otherwise,
-powerdown_blocks at ff_hot gives 124.0 nA for the DAC (from 155.9) and
-198.9 nA for the sum. dac_order still gives 2.82 and 2.07 ns of margin at
-ss_cold and ff_hot (2.84 and 1.97 before), with no overlap, and dac_weights
-keeps the MSB weight within 0.03 LSB at the three corners.
-
-The stretch row is still missed by about a factor of two. What is left is
-spread over the NOR gates (about 25 nA), the connect-delay nmos (about
-22 nA), the short NAND devices of the large bits, and the comparator
-(67 nA), whose tail and latch nmos are long for matching and leak in the
-same way. A power-down switch in the VDDA of the DAC drivers would take the
-largest part, at the cost of a wake-up of the drivers, and is not tried
-here.
+None of this moved the switch timing by much. dac_order gives 2.81 and
+2.31 ns of margin at ss_cold and ff_hot with no overlap, dac_settle leaves
+0.0005 LSB of sharing error after 125 ns at ss_cold, dac_weights keeps the
+MSB weight within 0.05 LSB at tt, ss_cold and ff_hot and at ff_hot with
+1.08 V, and the wake bench still gives the first valid code 1.069 periods
+after PD falls at tt (all on commit db95417).
