@@ -49,15 +49,18 @@ edge firmly at the first connect. The NAND drivers of the long sharing pmos
 were made three times as strong (twice on the small bits) to keep the pmos
 and nmos gates ramping together. On commit db95417 dac_weights gives
 -0.019, -0.029, -0.047 and +0.032 LSB at tt, ss_cold, ff_hot and ff_hot at
-1.08 V, and the mismatch samples at ff_hot at 1.08 V give +0.002 and -0.334
-LSB (the second sample's capacitors alone make about -0.35 LSB). dac_settle
+1.08 V, and the mismatch samples at ff_hot at 1.08 V give -0.055 and -0.400
+LSB (the second sample is -0.37 LSB at ff_hot and -0.20 LSB at tt as well,
+so most of it is its capacitors). dac_settle
 at ss_cold leaves 0.0008 LSB of precharge error and 0.0005 LSB of sharing
 error after 125 ns, and dac_order keeps 2.81 and 2.31 ns of margin at
 ss_cold and ff_hot with no overlap. The own row dac_msb_weight_low_supply
 keeps the case in CI.
 
-The weight at ff_hot_low depends on how long pre_p takes: +0.161, +0.134,
-+0.082 and +0.045 LSB for pull-ups 2, 3, 5 and 6 um long (the first three
-before the power-down footers went in). With a fast clock the first connect
-comes before pre_p is up, and conb8 then finishes the edge. That case has
-not been run.
+The weight at ff_hot_low depends on how long pre_p takes. Before the
+power-down footers went in it was +0.161 and +0.134 LSB for pull-ups 2 and
+3 um long, and with the second attempt's footers +0.084, +0.045 and -0.003
+LSB for 5, 6 and 7 um. At 7 um pre_p is still short of VREF at the first
+connect at ff_hot_low, so 6 um was taken. With a faster clock the first
+connect comes before pre_p is up, and conb8 then finishes the edge. That
+case has not been run.
