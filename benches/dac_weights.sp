@@ -4,7 +4,7 @@ DAC and track-and-hold alone: MSB weight error from the sharing sequences of cod
 * random ahead of it, so that a mismatch sample draws the same capacitors and
 * transistors as the same sample of the whole converter.
 xth INP INN P N TRACK VDDA VSS track_hold
-xdac P N VREF PRE
+xdac P N VREF PRE VSS
 + CON0 CON1 CON2 CON3 CON4 CON5 CON6 CON7 CON8
 + POL0 POL1 POL2 POL3 POL4 POL5 POL6 POL7 POL8 VDDA VSS cs_dac
 xcmp P N CLKC OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDDA VSS comparator
@@ -148,6 +148,12 @@ rpol3 pol3_src pol3_l 100
 rpol2 pol2_src pol2_l 100
 rpol1 pol1_src pol1_l 100
 rpol0 pol0_src pol0_l 100
+
+* The comparator's output latch holds whatever it had, and the operating
+* point can leave it at its balance point. It then flips some 15 ns into the
+* run, and at ff_hot sample 2 the step control gave up there. Starting it set
+* avoids that, and the latch is not read.
+.ic v(xcmp.hold_n)=0 v(xcmp.hold_p)={vdd}
 
 .save v(P) v(N)
 
