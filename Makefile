@@ -68,8 +68,9 @@ msb-dnl: setup all
 		$(SIGNOFF) sim runs/msb_dnl.toml msb_dnl_full --corner $$corner --samples 2 --out build/long/msb_dnl_$$corner; \
 	done
 
-# Each block's shortest bench at the crossings, and dc_linearity at 8 MHz.
-# Slow and cold is the sign-off corner ss_cold, which CI runs.
+# Each block's shortest bench at the crossings, dc_linearity fast and hot at
+# low supply, and dc_linearity at 8 MHz. Slow and cold is the sign-off corner
+# ss_cold, which CI runs.
 # Every run is kept, and a failed one is listed in the summary and fails the
 # target after the rest have run.
 CROSSING_CORNERS ?= ff_hot_low ss_cold_bcs ff_hot_wcs
@@ -82,6 +83,9 @@ crossings: setup all
 			> build/crossings/$$bench.$$corner.log 2>&1; then result=ran; else result=FAILED; fi; \
 		echo "$$result $$bench $$corner" >> build/crossings/summary.txt; \
 	done; done
+	if $(SIGNOFF) sim runs/crossings.toml dc_linearity --corner ff_hot_low --out build/crossings/dc_linearity.ff_hot_low \
+		> build/crossings/dc_linearity.ff_hot_low.log 2>&1; then result=ran; else result=FAILED; fi; \
+		echo "$$result dc_linearity ff_hot_low" >> build/crossings/summary.txt
 	if $(SIGNOFF) sim runs/crossings.toml dc_linearity_deck --corner ss_cold --at fclk=8e6 \
 		--out build/crossings/dc_linearity_8mhz.ss_cold > build/crossings/dc_linearity_8mhz.ss_cold.log 2>&1; \
 		then result=ran; else result=FAILED; fi; echo "$$result dc_linearity_8mhz ss_cold" >> build/crossings/summary.txt

@@ -5,15 +5,12 @@
 xclock_bn clock_b CLKC VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ light input load on CLKC
 xclock_bp clock_b CLKC VDDA VDDA sg13_lv_pmos w=1u l=0.13u $ 2x nmos for equal edges
 xclock_n clock clock_b VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives tail and six reset gates
-xclock_p clock clock_b VDDA VDDA sg13_lv_pmos w=3u l=0.25u $ long, it is off in power-down
+xclock_p clock clock_b VDDA VDDA sg13_lv_pmos w=2u l=0.13u $ 2x nmos for equal edges
 
 * tail
 * A narrow, long tail in triode limits the evaluation current, so that the
 * pair stays in weak inversion up to ff_hot while ss_cold still decides in time.
-* It is two series halves, because in this kit an nmos of l=1.3u leaks about
-* three times as much as a stack of two of l=0.65u when it is off.
-xtail_top tail clock tail_mid VSS sg13_lv_nmos w=1.1u l=0.65u $ 10% wider, the stack carries less than one long device
-xtail_bottom tail_mid clock VSS VSS sg13_lv_nmos w=1.1u l=0.65u $ as xtail_top
+xtail tail clock VSS VSS sg13_lv_nmos w=1u l=1.3u
 
 * input pair, drains are the integrating nodes Di+ (dip) and Di- (din)
 * W/L of 200 keeps the pair in weak inversion at every corner. Its 32 um^2 of
@@ -42,52 +39,52 @@ xcint_n din VSS cap_cmim w=8.9u l=8.9u $ as xcint_p
 
 * latch output inverters
 xset_n set latch_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small load on the latch
-xset_p set latch_n VDDA VDDA sg13_lv_pmos w=0.8u l=0.25u $ long, it is off in reset
+xset_p set latch_n VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ 2x nmos
 xclear_n clear latch_p VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as xset_n
-xclear_p clear latch_p VDDA VDDA sg13_lv_pmos w=0.8u l=0.25u $ as xset_p
+xclear_p clear latch_p VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xset_p
 
 * SR latch, NOR pair
 xhold_pn1 hold_p clear VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, static NOR
 xhold_pn2 hold_p hold_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, static NOR
-xhold_pp1 hold_pm clear VDDA VDDA sg13_lv_pmos w=1.5u l=0.25u $ series pair, long against leakage
-xhold_pp2 hold_p hold_n hold_pm VDDA sg13_lv_pmos w=1.5u l=0.25u $ series pair, long against leakage
+xhold_pp1 hold_pm clear VDDA VDDA sg13_lv_pmos w=1u l=0.13u $ series pair, 3x nmos
+xhold_pp2 hold_p hold_n hold_pm VDDA sg13_lv_pmos w=1u l=0.13u $ series pair, 3x nmos
 xhold_nn1 hold_n set VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, static NOR
 xhold_nn2 hold_n hold_p VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, static NOR
-xhold_np1 hold_nm set VDDA VDDA sg13_lv_pmos w=1.5u l=0.25u $ series pair, long against leakage
-xhold_np2 hold_n hold_p hold_nm VDDA sg13_lv_pmos w=1.5u l=0.25u $ series pair, long against leakage
+xhold_np1 hold_nm set VDDA VDDA sg13_lv_pmos w=1u l=0.13u $ series pair, 3x nmos
+xhold_np2 hold_n hold_p hold_nm VDDA sg13_lv_pmos w=1u l=0.13u $ series pair, 3x nmos
 
 * output buffers
 xoutp_n OUTP hold_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ drives a buffer input and wire
-xoutp_p OUTP hold_n VDDA VDDA sg13_lv_pmos w=1.5u l=0.25u $ long against leakage
+xoutp_p OUTP hold_n VDDA VDDA sg13_lv_pmos w=1u l=0.13u $ 2x nmos
 xoutn_n OUTN hold_p VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ as xoutp_n
-xoutn_p OUTN hold_p VDDA VDDA sg13_lv_pmos w=1.5u l=0.25u $ as xoutp_p
+xoutn_p OUTN hold_p VDDA VDDA sg13_lv_pmos w=1u l=0.13u $ as xoutp_p
 
 * trim code buffers
 * trim_t is high for a set bit and turns on its Di+ unit, trim_b turns on the Di- unit.
-xtrim_b0n trim_b0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ short, leaks least
-xtrim_b0p trim_b0 TRIM0 VDDA VDDA sg13_lv_pmos w=0.4u l=0.4u $ long, leaks least
-xtrim_t0n trim_t0 trim_b0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ short, leaks least
-xtrim_t0p trim_t0 trim_b0 VDDA VDDA sg13_lv_pmos w=0.4u l=0.4u $ long, leaks least
-xtrim_b1n trim_b1 TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ short, leaks least
-xtrim_b1p trim_b1 TRIM1 VDDA VDDA sg13_lv_pmos w=0.4u l=0.4u $ long, leaks least
-xtrim_t1n trim_t1 trim_b1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ short, leaks least
-xtrim_t1p trim_t1 trim_b1 VDDA VDDA sg13_lv_pmos w=0.4u l=0.4u $ long, leaks least
-xtrim_b2n trim_b2 TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ short, leaks least
-xtrim_b2p trim_b2 TRIM2 VDDA VDDA sg13_lv_pmos w=0.4u l=0.4u $ long, leaks least
-xtrim_t2n trim_t2 trim_b2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ short, leaks least
-xtrim_t2p trim_t2 trim_b2 VDDA VDDA sg13_lv_pmos w=0.4u l=0.4u $ long, leaks least
-xtrim_b3n trim_b3 TRIM3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ short, leaks least
-xtrim_b3p trim_b3 TRIM3 VDDA VDDA sg13_lv_pmos w=0.4u l=0.4u $ long, leaks least
-xtrim_t3n trim_t3 trim_b3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ short, leaks least
-xtrim_t3p trim_t3 trim_b3 VDDA VDDA sg13_lv_pmos w=0.4u l=0.4u $ long, leaks least
-xtrim_b4n trim_b4 TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ short, leaks least
-xtrim_b4p trim_b4 TRIM4 VDDA VDDA sg13_lv_pmos w=0.4u l=0.4u $ long, leaks least
-xtrim_t4n trim_t4 trim_b4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ short, leaks least
-xtrim_t4p trim_t4 trim_b4 VDDA VDDA sg13_lv_pmos w=0.4u l=0.4u $ long, leaks least
-xtrim_b5n trim_b5 TRIM5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ short, leaks least
-xtrim_b5p trim_b5 TRIM5 VDDA VDDA sg13_lv_pmos w=0.4u l=0.4u $ long, leaks least
-xtrim_t5n trim_t5 trim_b5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ short, leaks least
-xtrim_t5p trim_t5 trim_b5 VDDA VDDA sg13_lv_pmos w=0.4u l=0.4u $ long, leaks least
+xtrim_b0n trim_b0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_b0p trim_b0 TRIM0 VDDA VDDA sg13_lv_pmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_t0n trim_t0 trim_b0 VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_t0p trim_t0 trim_b0 VDDA VDDA sg13_lv_pmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_b1n trim_b1 TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_b1p trim_b1 TRIM1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_t1n trim_t1 trim_b1 VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_t1p trim_t1 trim_b1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_b2n trim_b2 TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_b2p trim_b2 TRIM2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_t2n trim_t2 trim_b2 VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_t2p trim_t2 trim_b2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_b3n trim_b3 TRIM3 VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_b3p trim_b3 TRIM3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_t3n trim_t3 trim_b3 VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_t3p trim_t3 trim_b3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_b4n trim_b4 TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_b4p trim_b4 TRIM4 VDDA VDDA sg13_lv_pmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_t4n trim_t4 trim_b4 VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_t4p trim_t4 trim_b4 VDDA VDDA sg13_lv_pmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_b5n trim_b5 TRIM5 VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_b5p trim_b5 TRIM5 VDDA VDDA sg13_lv_pmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_t5n trim_t5 trim_b5 VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ static, slow is fine
+xtrim_t5p trim_t5 trim_b5 VDDA VDDA sg13_lv_pmos w=0.3u l=0.3u $ static, slow is fine
 
 * trim bank on Di+
 * The areas grow by less than 2x a bit, because a unit's switch junction is

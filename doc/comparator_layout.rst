@@ -15,12 +15,9 @@ Floorplan
 The devices stand in one row, mirrored about the centre line. Everything on
 Di+ is on the left and its Di- twin sits at the same distance on the right,
 flipped, so the two halves see the same wiring. From the centre outwards each
-half holds the clock buffers, the latch and its reset devices, the set or
-clear inverter, the trim bank, the NOR of the SR latch, the output buffer and
-the trim code buffers. The two series halves of the tail stand between the
-clock buffers and the latch on the left. An ``align`` entry in the row lists
-starts both latch halves at the same distance from the centre, because the
-devices in front of them differ from side to side.
+half holds the clock buffers (the tail on the left, a gap of its width on the
+right), the latch and its reset devices, the set or clear inverter, the trim
+bank, the NOR of the SR latch, the output buffer and the trim code buffers.
 
 The input pair is the block in the middle. Each side (w=80u, l=0.4u, ng=8)
 is split in four pieces of two 10 um fingers, placed ABBA in the lower row
@@ -93,8 +90,8 @@ Checks
      - Result
    * - DRC, LVS, extraction, noise at three corners, planted fault
      - ``signoff run signoff/comparator.toml``
-     - SIGNOFF PASS, 106 devices and 13 ports match, 15031 um², noise
-       0.051, 0.039 and 0.068 mV rms at tt, ss_cold and ff_hot
+     - SIGNOFF PASS, 105 devices and 13 ports match, 14752 um², noise
+       0.052, 0.040 and 0.070 mV rms at tt, ss_cold and ff_hot
    * - LU.b and the space beside a wide line, our own measure
      - ``make layout-rules``
      - 0 and 0 violations
@@ -121,31 +118,29 @@ the schematic of the same sizes beside it at tt:
      - Schematic
      - Bench and corner
    * - input-referred noise
-     - 0.051 / 0.039 / 0.068 mV rms
+     - 0.052 / 0.040 / 0.070 mV rms
      - 0.060 mV rms at tt
      - comparator_noise, tt / ss_cold / ff_hot
    * - decision at 0.1 mV overdrive
-     - 12.4 / 17.5 / 10.1 ns
+     - 12.0 / 17.2 / 9.6 ns
      - 8.3 ns at tt
      - comparator_trip, tt / ss_cold / ff_hot
    * - trim range each way from the neutral point
-     - 17.8 / 15.3 / 20.2 mV
+     - 17.8 / 15.2 / 20.2 mV
      -
      - comparator_trip, tt / ss_cold / ff_hot
    * - largest trim step
-     - 0.596 / 0.518 / 0.693 mV
+     - 0.596 / 0.527 / 0.693 mV
      -
      - comparator_trip, tt / ss_cold / ff_hot
    * - charge per decision
-     - 1.35 pC
+     - 1.32 pC
      - 0.86 pC
      - comparator_trip, tt
 
-The extracted figures come from ``signoff sim runs/crossings.toml BENCH
---corner C`` and ``signoff run signoff/comparator.toml`` on commit 84e562c,
-after the power-down changes (see the failure note on comparator leakage in
-power-down). The schematic's decision and charge are from the same bench
-with ``--schematic`` before the banks were resized and before those changes,
-and its noise is the figure of the first cut. Di, the
+The extracted figures come from ``signoff sim signoff/lift_charge.toml BENCH
+--corner C`` and ``signoff run signoff/comparator.toml``. The schematic's
+decision and charge are from the same bench with ``--schematic`` before the
+banks were resized, and its noise is the figure of the first cut. Di, the
 clock and the tail carry far more wiring than the schematic assumed (43 fF
 on Di against 3 fF), which costs decision time and charge per decision.

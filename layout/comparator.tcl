@@ -6,9 +6,8 @@ set devices {
     clock_bn  {clock_b CLKC VSS VSS}          nmos {w 0.5 l 0.13}
     clock_bp  {clock_b CLKC VDDA VDDA}        pmos {w 1 l 0.13}
     clock_n   {clock clock_b VSS VSS}         nmos {w 1 l 0.13}
-    clock_p   {clock clock_b VDDA VDDA}       pmos {w 3 l 0.25}
-    tail_top  {tail clock tail_mid VSS}       nmos {w 1.1 l 0.65}
-    tail_bottom {tail_mid clock VSS VSS}      nmos {w 1.1 l 0.65}
+    clock_p   {clock clock_b VDDA VDDA}       pmos {w 2 l 0.13}
+    tail      {tail clock VSS VSS}            nmos {w 1 l 1.3}
     input_p   {dip INP tail VSS}              nmos {w 80 l 0.4 ng 8}
     input_n   {din INN tail VSS}              nmos {w 80 l 0.4 ng 8}
     latch_np  {latch_n latch_p dip VSS}       nmos {w 4 l 0.6 ng 2}
@@ -22,21 +21,21 @@ set devices {
     cint_p    {dip VSS}                       cap  {w 8.9 l 8.9}
     cint_n    {din VSS}                       cap  {w 8.9 l 8.9}
     set_n     {set latch_n VSS VSS}           nmos {w 0.3 l 0.13}
-    set_p     {set latch_n VDDA VDDA}         pmos {w 0.8 l 0.25}
+    set_p     {set latch_n VDDA VDDA}         pmos {w 0.6 l 0.13}
     clear_n   {clear latch_p VSS VSS}         nmos {w 0.3 l 0.13}
-    clear_p   {clear latch_p VDDA VDDA}       pmos {w 0.8 l 0.25}
+    clear_p   {clear latch_p VDDA VDDA}       pmos {w 0.6 l 0.13}
     hold_pn1  {hold_p clear VSS VSS}          nmos {w 0.3 l 0.13}
     hold_pn2  {hold_p hold_n VSS VSS}         nmos {w 0.3 l 0.13}
-    hold_pp1  {hold_pm clear VDDA VDDA}       pmos {w 1.5 l 0.25}
-    hold_pp2  {hold_p hold_n hold_pm VDDA}    pmos {w 1.5 l 0.25}
+    hold_pp1  {hold_pm clear VDDA VDDA}       pmos {w 1 l 0.13}
+    hold_pp2  {hold_p hold_n hold_pm VDDA}    pmos {w 1 l 0.13}
     hold_nn1  {hold_n set VSS VSS}            nmos {w 0.3 l 0.13}
     hold_nn2  {hold_n hold_p VSS VSS}         nmos {w 0.3 l 0.13}
-    hold_np1  {hold_nm set VDDA VDDA}         pmos {w 1.5 l 0.25}
-    hold_np2  {hold_n hold_p hold_nm VDDA}    pmos {w 1.5 l 0.25}
+    hold_np1  {hold_nm set VDDA VDDA}         pmos {w 1 l 0.13}
+    hold_np2  {hold_n hold_p hold_nm VDDA}    pmos {w 1 l 0.13}
     outp_n    {OUTP hold_n VSS VSS}           nmos {w 0.5 l 0.13}
-    outp_p    {OUTP hold_n VDDA VDDA}         pmos {w 1.5 l 0.25}
+    outp_p    {OUTP hold_n VDDA VDDA}         pmos {w 1 l 0.13}
     outn_n    {OUTN hold_p VSS VSS}           nmos {w 0.5 l 0.13}
-    outn_p    {OUTN hold_p VDDA VDDA}         pmos {w 1.5 l 0.25}
+    outn_p    {OUTN hold_p VDDA VDDA}         pmos {w 1 l 0.13}
 }
 
 # trim code buffers and the two banks, one entry a bit
@@ -52,10 +51,10 @@ set bank_switch_width {0 0.15 1 0.15 2 0.15 3 0.15 4 0.3 5 0.6}
 foreach {bit size} $bank_caps {
     set sw [dict get $bank_switch_width $bit]
     lappend devices \
-        trim_b${bit}n [list trim_b$bit TRIM$bit VSS VSS] nmos {w 0.3 l 0.13} \
-        trim_b${bit}p [list trim_b$bit TRIM$bit VDDA VDDA] pmos {w 0.4 l 0.4} \
-        trim_t${bit}n [list trim_t$bit trim_b$bit VSS VSS] nmos {w 0.3 l 0.13} \
-        trim_t${bit}p [list trim_t$bit trim_b$bit VDDA VDDA] pmos {w 0.4 l 0.4}
+        trim_b${bit}n [list trim_b$bit TRIM$bit VSS VSS] nmos {w 0.3 l 0.3} \
+        trim_b${bit}p [list trim_b$bit TRIM$bit VDDA VDDA] pmos {w 0.3 l 0.3} \
+        trim_t${bit}n [list trim_t$bit trim_b$bit VSS VSS] nmos {w 0.3 l 0.3} \
+        trim_t${bit}p [list trim_t$bit trim_b$bit VDDA VDDA] pmos {w 0.3 l 0.3}
     foreach side {p n} code [list trim_t$bit trim_b$bit] {
         lappend devices \
             bank_c$side$bit [list di$side bank_$side$bit] cap $size \
@@ -69,10 +68,8 @@ foreach {bit size} $bank_caps {
 # mirrored to the right. The banks sit next to the latch to keep Di short.
 # A gap leaves room for the risers of the Di strap (drop) and of the
 # integrating capacitor's ground (tie).
-# An align entry puts the next device of both halves at the same distance
-# from the centre, here the latch, whose clock and tail neighbours differ.
-set row_p {clock_bn clock_bp tail_top tail_bottom align latch_np latch_pp reset_ln reset_dp set_n set_p {gap 4 drop}}
-set row_n {clock_n clock_p align latch_nn latch_pn reset_lp reset_dn clear_n clear_p {gap 4 drop}}
+set row_p {clock_bn clock_bp tail latch_np latch_pp reset_ln reset_dp set_n set_p {gap 4 drop}}
+set row_n {clock_n clock_p {gap 3.06} latch_nn latch_pn reset_lp reset_dn clear_n clear_p {gap 4 drop}}
 foreach bit {0 1 2 3 4 5} {
     lappend row_p bank_sp$bit bank_rp$bit bank_ep$bit
     lappend row_n bank_sn$bit bank_rn$bit bank_en$bit
@@ -91,7 +88,7 @@ foreach bit {0 1 2 3 4 5} {
 set tracks {
     {tail precharge_p0 precharge_p1 precharge_p2 precharge_p3 precharge_p4 precharge_p5
      precharge_n0 precharge_n1 precharge_n2 precharge_n3 precharge_n4 precharge_n5 hold_nm hold_pm}
-    {CLKC tail_mid set clear OUTP OUTN}
+    {CLKC set clear OUTP OUTN}
     {trim_t0 TRIM0} {trim_t1 TRIM1} {trim_t2 TRIM2} {trim_t3 TRIM3} {trim_t4 TRIM4} {trim_t5 TRIM5}
     trim_b0 trim_b1 trim_b2 {} latch_n {} {} latch_p {} trim_b3 trim_b4 trim_b5
     clock clock_b hold_n hold_p {INP INN} VDDA {} {dip din} {} VSS
@@ -271,44 +268,12 @@ foreach kind [lindex $pair_rows 0] {
 }
 set half_pair [expr {$half_pair / 2.0}]
 set riser_gap 2.0
-
-proc entry_width {entry} {
-    global device_gap
-    if {[lindex $entry 0] eq "gap"} { return [lindex $entry 1] }
-    lassign [device_info $entry] terminals type size
-    set nf [expr {[dict exists $size ng] ? [dict get $size ng] : 1}]
-    lassign [mos_size $type [expr {[dict get $size w] / double($nf)}] [dict get $size l] $nf] half_width
-    return [expr {2 * $half_width + $device_gap}]
-}
-
-# distance from the centre of every align entry, the larger of the two halves
-set aligned {}
-foreach row [list $row_p $row_n] {
-    set cursor [expr {$half_pair + $riser_gap}]
-    set index 0
-    foreach entry $row {
-        if {$entry eq "align"} {
-            if {[llength $aligned] <= $index} { lappend aligned $cursor }
-            lset aligned $index [expr {max([lindex $aligned $index], $cursor)}]
-            incr index
-            continue
-        }
-        set cursor [expr {$cursor + [entry_width $entry]}]
-    }
-}
-
 set placed {}
 set drain_x {}
 set gap_x {}
 foreach side {-1 1} row [list $row_p $row_n] {
     set cursor [expr {$half_pair + $riser_gap}]
-    set index 0
     foreach entry $row {
-        if {$entry eq "align"} {
-            set cursor [lindex $aligned $index]
-            incr index
-            continue
-        }
         if {[lindex $entry 0] eq "gap"} {
             set cursor [expr {$cursor + [lindex $entry 1]}]
             dict set gap_x $side [lindex $entry 2] [expr {$side * ($cursor - [lindex $entry 1] / 2.0)}]

@@ -83,3 +83,31 @@ trim inverters (about 4 nA) and the logic of the latch and its outputs. comparat
 same commit gives a decision at 0.1 mV of 12.4, 17.5 and 10.1 ns at tt,
 ss_cold and ff_hot (12.0, 17.2 and 9.6 ns before), and the same trim steps
 within 0.01 mV at tt.
+
+Taken back
+----------
+
+Every converter bench simulates the comparator from its extracted layout,
+and the kit draws a sample's mismatch per device in the order of the
+extracted netlist, which Magic sets afresh for any change to the layout. The
+redrawn comparator therefore gave the fixed-seed samples of the converter
+new comparator draws. With it, msb_dnl at ff_hot (``signoff sim
+signoff/lift_charge.toml msb_dnl --corner ff_hot --samples 2``, commit
+a3e6581) gave 0.036 LSB on sample 1 and 0.682 LSB on sample 2, against the
+specification's 0.5 LSB. Sample 2 kept code 34 at 27 C (estimate +0.26 mV),
+and at 85 C its offset had moved to +0.60 mV, which splits codes 511 and 512
+by 0.31 LSB each way. comparator_trim gives the same sample a drift of
+0.49 mV from its 27 C code, the largest of the eight, where the first cut's
+comparator gave it 0.19 mV. On top of that the sample's MSB reads 0.37 LSB
+light at ff_hot (dac_weights, of which 0.18 LSB is its capacitors alone), so
+DNL511 reached -0.68 LSB. The capacitors and the drift alone add up to
+0.49 LSB, so no change to the DAC would bring that sample under the row.
+
+The comparator is back at the netlist and layout of the first cut. With it,
+the same sample keeps code 34 at 27 C and gives 0.416 LSB at ff_hot with the
+DAC of this work (0.091 LSB on sample 1, in a throwaway copy with the first
+cut's comparator). The leakage cut above waits for the comparator's next
+redraw. It takes the comparator from 66.8 to 26.2 nA at ff_hot, and it must
+go in with enough margin on msb_dnl_trimmed for whatever draw the new layout
+gives: a 2-sigma capacitor draw with the largest drift from the 27 C trim
+already takes 0.49 LSB of the 0.5.
