@@ -23,8 +23,6 @@ SMALL_NOR_P = 0.54
 SMALL_NOR_N = 0.25
 DELAY_L = 6.0        # length of the weak pull-down that delays the connect
 HEADER_L = 0.40      # power-down headers, long because a long pmos leaks less
-NULLING_UNITS = 10   # C8 units drawn longer, nulling the MSB weight
-NULLING_LENGTH = "l=2.51u"
 
 
 def um(value):
@@ -92,11 +90,6 @@ def bit(k):
 
     out = [f"* C{k}: {2 ** k} units of 2.5 x 2.5 um, so that every bit has the same perimeter share"]
     out += [f"xc{k}_{i} {top} {bot} cap_cmim w=2.5u l=2.5u" for i in range(2 ** k)]
-    # Without mismatch the MSB reads 0.02 to 0.05 LSB light at tt, ss_cold
-    # and ff_hot, once the slow pre_p edge no longer lifts its plates, so ten
-    # units of C8 are drawn 10 nm longer, 0.04 of a unit in all.
-    if k == 8:
-        out[1:1 + NULLING_UNITS] = [line.replace("l=2.5u", NULLING_LENGTH) for line in out[1:1 + NULLING_UNITS]]
     out += [f"xwt{k} {top} VSS cparasitic c={0.04 * 2 ** k:.2f}f $ top plate wiring, 0.04 fF a unit",
             f"xwb{k} {bot} VSS cparasitic c={0.08 * 2 ** k:.2f}f $ bottom plate wiring, 0.08 fF a unit",
             ""]

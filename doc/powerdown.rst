@@ -51,7 +51,7 @@ The powerdown_blocks bench wires track_hold, cs_dac and the comparator as
 in the converter, each on its own VDDA branch, holds every control input
 (PD high) at its power-down level through the kit's buffers, and averages
 each branch over the same window as the powerdown bench. At ff_hot, on
-commit a3e6581 (``signoff sim signoff/lift_charge.toml powerdown_blocks
+commit 291cf10 (``signoff sim signoff/lift_charge.toml powerdown_blocks
 --corner ff_hot``):
 
 .. list-table::
@@ -66,15 +66,13 @@ commit a3e6581 (``signoff sim signoff/lift_charge.toml powerdown_blocks
    * - cs_dac from VREF
      - below 0.2 nA
    * - comparator
-     - 26.2 nA
+     - 66.8 nA
    * - sum
-     - 58.9 nA
+     - 99.5 nA
 
-The powerdown bench on the same commit gives 58.9 nA at ff_hot against the
-stretch row's 100 nA. The sections below tell how the DAC (from 154.9 nA)
-and the comparator (from 66.8 nA) got there. With the comparator as it was,
-the DAC's last attempt gave 99.5 nA for the blocks and 99.52 nA on the
-powerdown bench (commit db95417).
+The powerdown bench on the same commit gives 99.52 nA at ff_hot, so the
+stretch row is met by 0.5 nA. Most of what is left is the comparator's. A
+cut of the comparator to 26.2 nA was built and taken back (below).
 
 How the DAC got there
 ---------------------
@@ -120,6 +118,11 @@ after PD falls at tt (all on commit db95417).
 The comparator
 --------------
 
+The comparator below was built and then taken back, because its new layout
+gave the converter's fixed-seed samples new comparator draws, and with them
+msb_dnl missed its row at ff_hot (failure note on comparator leakage in
+power-down). The comparator is the first cut's, at 66.8 nA.
+
 In power-down the comparator sits in reset with both integrating nodes and
 both latch nodes at VDDA, so its current is the leakage of the devices that
 are off with the whole supply across them. The first cut drew the trim code
@@ -130,7 +133,7 @@ latch nmos are long too, but they have no voltage across them in reset.
 Those devices now have the lengths that leak least: the tail is two series
 halves of l = 0.65 um, the trim inverters have a minimum-length nmos and a
 pmos of l = 0.4 um, and the pmos that are off in reset have l = 0.25 um and
-more width. powerdown_blocks at ff_hot gives 26.2 nA for the comparator
+more width. powerdown_blocks at ff_hot gave 26.2 nA for the comparator
 (from 66.8 nA), and 158.3 nA for the three blocks with the DAC as it then
 was, at 124.0 nA (``signoff sim runs/crossings.toml powerdown_blocks
 --corner ff_hot``, commit 84e562c). The comparator needs no power-down input. The failure note

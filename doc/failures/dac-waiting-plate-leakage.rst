@@ -64,3 +64,14 @@ LSB for 5, 6 and 7 um. At 7 um pre_p is still short of VREF at the first
 connect at ff_hot_low, so 6 um was taken. With a faster clock the first
 connect comes before pre_p is up, and conb8 then finishes the edge. That
 case has not been run.
+
+The slow edge also took away the lift that had made C8 slightly heavy at
+the sign-off corners, so without mismatch the MSB now reads 0.02 to 0.05 LSB
+light there. On sample 2 of msb_dnl, whose capacitors alone make its MSB
+0.18 LSB light, dac_weights gives -0.373 LSB at ff_hot. With the first cut's
+comparator msb_dnl still gives 0.153 and 0.416 LSB at ff_hot on its two
+samples (in a throwaway copy of commit a3e6581 with that comparator, which
+commit 291cf10 then took), and ten of C8's units drawn 10 nm longer, 0.04 of
+a unit in all, left that 0.416 LSB as it was, so the DAC is kept as above.
+The drawn DAC nulls what its extraction shows with a fraction of a unit on
+C8.
