@@ -295,6 +295,78 @@ apply, because its deck is unchanged. The session now takes two thirds of the
 CPU it took, which is still short of the plan's 45 s a conversion, so the
 row stays on the pending list.
 
+Attempts 5 to 8 came with the work to bring the sign-off run under 240
+CPU-minutes. Every trial now runs in an ngspice of its own (next section),
+so each setting below applies to a whole trial, and a stalled trial runs
+again in a fresh process at the fixture's trtol 1. A single conversion of
+0.2 mV at trim code 32 (tt, ``rusage all`` after the ``tran``) gives the
+Newton iterations of each setting, which do not depend on the load of the
+machine. The transitions come from ``signoff sim runs/midscale.toml
+midscale --corner tt`` with the setting patched into a throwaway copy of the
+trials of commit aa1add7, which carry the input and the trim code in the
+trial's deck, on the circuit of commit a3702c0, while up to six other
+simulations shared the machine. The first row's trials still set them by
+``alterparam`` and ``reset`` in the fresh ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting of the first attempt of a trial
+     - Iterations of one conversion
+     - T511, T512, T513
+     - Result
+   * - trtol 7, chgtol 1e-14 (attempt 4), each trial in a fresh ngspice
+     - 17867
+     - -1.03963, -0.01147, 0.98612 mV
+     - the same as the session of attempt 4 to the last digit
+   * - 5: chgtol 1e-13
+     - 8938
+     - -1.00905, -0.17200, 0.74150 mV
+     - failed, T512 moved by 0.16 mV and T513 by 0.24 mV
+   * - 6: trtol 20
+     - 13718
+     - -1.06256, 0.02676, 0.99376 mV
+     - failed, T512 moved by 0.038 mV
+   * - 7: trtol 12
+     - 15959
+     - -1.05492, -0.01911, 0.98612 mV
+     - T511, T512 and T513 within 0.016 mV
+   * - 8: chgtol 2e-14
+     - 15936
+     - -1.03963, -0.01147, 0.97083 mV
+     - T511, T512 and T513 within 0.016 mV
+   * - trtol 12 and chgtol 2e-14 together
+     - 13350
+     - -0.97083, 0.08027, 1.07785 mV
+     - failed, every transition moved by 0.07 to 0.09 mV
+
+Attempts 7 and 8 each pass the transitions, and together they do not, so
+the transitions move by a few hundredths of an LSB with any change of the
+time steps (the note on a conversion that did not repeat measures that
+band). The dc_linearity part of the test then decided. At ff_hot on the
+circuit of commit a3702c0 the deck at trtol 1 gave the codes 54, 185, 315,
+446, 577, 708, 838 and 969, and the eight inputs as separate trials gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trials
+     - Codes that differ from the deck's
+   * - trtol 1
+     - none
+   * - trtol 7
+     - 184 for 185, 839 for 838
+   * - trtol 12
+     - 839 for 838
+
+So the benches that a dc_linearity code holds (dc_linearity, and wake and
+supply_current, which run on the same setting) stay at trtol 1 and gain
+only the retry and, for dc_linearity, trials side by side. The searches of
+msb_dnl, offset_agreement and midscale run at trtol 12 (attempt 7), whose
+dc_linearity part does not apply to them, as for attempt 4. That takes 11%
+off a conversion of the searches. No setting reached the plan's 45 s a
+conversion, and a conversion of the plain benches still costs about 90 s.
+
 The production trim
 -------------------
 

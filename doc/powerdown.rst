@@ -51,7 +51,7 @@ The powerdown_blocks bench wires track_hold, cs_dac and the comparator as
 in the converter, each on its own VDDA branch, holds every control input
 (PD high) at its power-down level through the kit's buffers, and averages
 each branch over the same window as the powerdown bench. At ff_hot, on
-commit 291cf10 (``signoff sim signoff/lift_charge.toml powerdown_blocks
+commit 3a8177d (``signoff sim signoff/lift_charge.toml powerdown_blocks
 --corner ff_hot``):
 
 .. list-table::

@@ -97,8 +97,8 @@ Every converter trial now runs in an ngspice of its own, started from a deck
 that carries the trial's input and trim code as parameters, so nothing can
 carry over from one trial to the next by construction, and the trials of a
 search can run side by side. On ``signoff sim runs/midscale.toml midscale
---corner tt`` the fresh processes gave T511, T512 and T513 of -1.03963,
--0.01147 and 0.98612 mV, the same to the last printed digit as the session
-of commit 69ebd29. Starting ngspice on the converter deck takes about 2
+--corner tt``, fresh processes that still set the input by ``alterparam``
+and ``reset`` gave T511, T512 and T513 of -1.03963, -0.01147 and 0.98612 mV,
+the same to the last printed digit as the session of commit 69ebd29. Starting ngspice on the converter deck takes about 2
 CPU-seconds, against about 1 for the ``alterparam`` and ``reset`` that it
 replaces, so a trial costs about a second more.
