@@ -53,10 +53,10 @@ logic-bench: setup
 logic-flow:
 	$(PYTHON) flow/logic_flow.py
 
-# datasheet plots from a sign-off run: its model parameters at 250 kS/s and
+# datasheet plots from a sign-off run: its model parameters at 250 kS/s (tt, sample 1) and
 # its comparator_trip runs at the three corners
 PLOT_RUN ?= build/signoff/lift_charge
-PLOT_PARAMETERS ?= $(PLOT_RUN)/spec/model_enob/tt/model_parameters_250k.txt
+PLOT_PARAMETERS ?= $(PLOT_RUN)/spec/model_enob/tt_sample_1/model_parameters_250k.txt
 plots: setup
 	$(PYTHON) doc/plots.py --parameters $(PLOT_PARAMETERS) --trip-runs $(PLOT_RUN)
 
