@@ -63,11 +63,13 @@ follow, one a cycle, and CODE is loaded and DONE pulsed in cycles 14 and 15.
 CODE is 512 at a differential input just above the converter's transfer
 offset, and one code is 0.978 mV (VREF/1022).
 
-PD high opens every switch and holds the comparator in reset within two CLK
-edges. The first conversion starts on the CLK edge after PD falls, and its
-code arrives within 1.1 conversion periods. RST_N may be asserted at any time.
-The converter then finishes no conversion and starts again from cycle 0 once
-RST_N and PD are low.
+PD passes a two-flop synchroniser on falling CLK edges. PD high opens every
+switch and holds the comparator in reset on the third falling CLK edge after
+PD rises, so CLK must keep running until then. Tracking for the first
+conversion starts on the third falling CLK edge after PD falls, and its code
+arrives 17 to 18 CLK cycles after PD falls, at most 1.125 conversion
+periods. RST_N may be asserted at any time. The converter then finishes no
+conversion and starts again from cycle 0 once RST_N and PD are low.
 
 Operating conditions
 --------------------
@@ -119,9 +121,8 @@ estimate from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in a transient. Rows with samples are fixed-seed mismatch
 runs, and the figure given is the worst sample.
 
-Figures marked CI8 come from the sign-off run of ``.ci/run`` in a clean clone
-of commit 548e15c, and figures marked CI from the same run of commit b71dfcc,
-whose circuits are unchanged since.
+Figures marked CI come from the sign-off run in a clean clone of commit
+c7ca55f (``make setup all``, then ``signoff run signoff/lift_charge.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -141,47 +142,47 @@ whose circuits are unchanged since.
      -
      -
    * - ENOB, 95% full-scale sine near Nyquist, 250 kS/s, 2^14-point FFT, after trim
-     - 9.647 bit
-     - 9.812 bit
-     - 9.857 bit
+     - 9.728 bit
+     - 9.827 bit
+     - 9.847 bit
      - ≥ 8.8 bit
      - model, 3 samples
-     - model_enob, CI8
+     - model_enob, CI
    * - ENOB as above at 500 kS/s (stretch)
-     - 9.043 bit
-     - 9.815 bit
-     - 9.856 bit
+     - 9.109 bit
+     - 9.828 bit
+     - 9.846 bit
      - ≥ 8.8 bit
      - model, 3 samples
-     - model_enob, CI8
+     - model_enob, CI
    * - Transfer offset at TRIM 110000, model against transistors
-     - 0.500 LSB
-     - 0.563 LSB
-     - 0.625 LSB
+     - 0.4500 LSB
+     - 0.5125 LSB
+     - 0.5750 LSB
      - within 1 LSB
      - model and transistors
-     - offset_agreement, CI8
+     - offset_agreement, CI
    * - Largest distance of 8 DC codes from the best-fit line
-     - 0.393 LSB
-     - 0.393 LSB
+     - 0.310 LSB
+     - 0.310 LSB
      - 0.429 LSB
      - ≤ 2 LSB
      - transistors
      - dc_linearity, CI
    * - Gain
-     - 1016.7 codes/V
-     - 1021.4 codes/V
-     - 1023.9 codes/V
+     - 1021.1 codes/V
+     - 1023.0 codes/V
+     - 1025.2 codes/V
      - 1022 ± 1%
      - transistors
      - dc_linearity, CI
    * - DNL of codes 511 and 512 after the production trim, 2 samples
-     - 0.044 LSB
-     - 0.217 LSB
-     - 0.387 LSB
+     - 0.055 LSB
+     - 0.220 LSB
+     - 0.416 LSB
      - ≤ 0.5 LSB
      - transistors
-     - msb_dnl, CI8
+     - msb_dnl, CI
    * - Comparator offset after trim, 8 samples
      -
      - 0.27 mV
@@ -224,7 +225,7 @@ whose circuits are unchanged since.
      - ≤ 0.3 LSB rms (own row)
      - transistors
      - track_hold_sine, CI
-   * - First valid code after PD falls
+   * - First valid code after PD falls, PD falling 25 ns before a falling CLK edge
      - 1.069 periods
      - 1.069 periods
      - 1.069 periods
@@ -233,16 +234,16 @@ whose circuits are unchanged since.
      - wake, CI
    * - VDDA plus VREF current at 250 kS/s
      -
-     - 4.61 µA
+     - 4.64 µA
      -
      - ≤ 10 µA
      - transistors
      - supply_current (tt only), CI
-   * - Power-down current (stretch)
+   * - VDDA plus VREF current in power-down, PD high from power-up, CLK running (stretch)
      -
      -
-     - 199 nA
-     - ≤ 100 nA, not met
+     - 99.52 nA
+     - ≤ 100 nA
      - transistors
      - powerdown (ff_hot only), CI
    * - Logic checks failed in its testbench, outputs unknown after reset
@@ -251,14 +252,14 @@ whose circuits are unchanged since.
      -
      - 0, 0
      - logic in Icarus
-     - logic_bench, CI8
+     - logic_bench, CI
    * - Logic after the OpenROAD flow at 8 MHz with a 5% derate: route violations, worst setup and hold slack over the slow and fast corners
      -
      - 0, 11.63 ns, 0.123 ns
      -
      - 0, ≥ 0, ≥ 0
      - routed logic
-     - logic_flow, CI8
+     - logic_flow, CI
 
 The comparator's offset before trim has a sigma of 0.95 mV over 8 samples,
 well inside the trim range. The offset at the corner with the code trimmed
@@ -295,8 +296,9 @@ Plots
 -----
 
 The plots are made by doc/plots.py (``make plots`` after a sign-off run).
-The ones below were made from ``signoff sim`` runs of model_enob at tt (sample 1)
-and of comparator_trip at each corner without mismatch.
+The ones below were made from the sign-off run of commit c7ca55f named above:
+the model parameters of model_enob at tt, sample 1, and comparator_trip at
+each corner without mismatch.
 
 .. figure:: spectrum_250k.png
 
@@ -328,14 +330,16 @@ and of comparator_trip at each corner without mismatch.
 Known limits
 ------------
 
-The power-down current is 199 nA at ff_hot, against a stretch goal of 100 nA.
-Most of it is leakage of the DAC's switch drivers.
+The power-down current from VDDA plus VREF is 99.52 nA at ff_hot, inside the
+stretch goal of 100 nA by less than 0.5 nA, and was simulated without
+mismatch. About two thirds of it is the comparator's leakage (Power-down
+current, section By block).
 
 The comparator's noise in the model is an estimate from .noise at the latch's
 balanced point, integrated over its integration window, and not a
 simulation of the clocked circuit.
 
-At TRIM 110000 the transistors' transfer offset is 0.49 to 0.61 mV below the
+At TRIM 110000 the transistors' transfer offset is 0.44 to 0.56 mV below the
 model's at every corner, inside the 1 LSB that the specification allows. The
 search on the transistors resolves 1/8 LSB, and the cause of the common part
 was not looked for in these runs. A charge that the sharing switches inject
@@ -349,11 +353,9 @@ sampled error out of the model. The DAC's sharing runs hold the comparator in
 reset, so its kickback is not in the DAC weights, and hold droop and
 unsettled sharing end up in the weight of the smallest capacitor.
 
-Runs at the crossings of the operating range (doc/crossings.rst) found three
+Runs at the crossings of the operating range (doc/crossings.rst) found two
 cases outside the sign-off corners that miss a row:
 
-* fast transistors at 85 C and 1.08 V: the MSB is 0.49 LSB heavy, because the
-  waiting capacitors' top-plate switches leak,
 * slow transistors with fast passives at -20 C: the trim range is 14.1 mV
   each way against 15 mV,
 * fast transistors with slow passives at 85 C: the largest trim step is

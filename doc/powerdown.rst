@@ -11,9 +11,9 @@ The DAC's power-down input
 
 cs_dac has a PD input, wired in sar_adc to PD_B, the PD pin through a kit
 buffer on VDDD (VDDD equals VDDA at every corner). It takes effect at once,
-while the logic follows two clock edges later. Inside the DAC, PD and its
-complement pdb switch a footer under every gate whose output is high in
-power-down and a header over every gate whose output is low:
+while the logic follows three falling clock edges later. Inside the DAC, PD
+and its complement pdb switch a footer under every gate whose output is high
+in power-down and a header over every gate whose output is low:
 
 .. list-table::
    :header-rows: 1

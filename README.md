@@ -26,8 +26,9 @@ the comparator carries a 6-bit offset trim on pins, set once in production.
 
 One conversion is 16 clock cycles: four of tracking and precharge, ten
 decisions, and two to load CODE and pulse DONE. Power-down (PD high) opens every
-switch and holds the comparator in reset, and the first code after PD falls
-arrives within 1.1 conversion periods.
+switch and holds the comparator in reset on the third falling clock edge after
+PD rises, and the first code after PD falls arrives 17 to 18 clock cycles
+later, at most 1.125 conversion periods.
 
 The design has no static bias, no feedback amplifier and no self-biased
 block: the comparator's tail is a transistor gated by its clock. The
@@ -58,30 +59,30 @@ simulated from their schematics, with the kit's sg13_lv models, the kit's
 standard cells at the logic boundary and estimated wire loads, and the logic
 runs through d_cosim. The ENOB rows come from the real-number model (model/),
 whose parameters come from block runs on those transistors at the same corner
-and sample, and its comparator noise is an estimate from .noise. Rows marked
-CI8 were printed by the sign-off run of `.ci/run` in a clean clone of commit
-548e15c, the other rows by the same run of commit b71dfcc
-(`signoff run signoff/lift_charge.toml`, and `signoff run
+and sample, and its comparator noise is an estimate from .noise. Every row was
+printed by the sign-off run in a clean clone of commit c7ca55f (`make setup
+all`, then `signoff run signoff/lift_charge.toml`, and `signoff run
 signoff/comparator.toml` for the comparator alone). Rows with samples are
 fixed-seed mismatch runs. doc/datasheet.rst gives the same figures for a chip
 integrator.
 
 | figure | specification | result | bench | corner |
 |---|---|---|---|---|
-| codes for -450 to +450 mV in steps of 128.6 mV | | 52, 183, 315, 446, 577, 709, 840, 971 | dc_linearity | tt |
-| largest distance from the best-fit line (convert_tt, dc_linearity) | ≤ 2 LSB | 0.393 / 0.393 / 0.429 LSB | dc_linearity | tt / ss_cold / ff_hot |
-| slope against 1022 codes per volt (own row) | within 1% | 0.06 / 0.19 / 0.52% | dc_linearity | tt / ss_cold / ff_hot |
-| largest DNL magnitude of codes 511 and 512 after the production trim, 2 samples (CI8) | ≤ 0.5 LSB | 0.044, 0.217 / 0.130, 0.195 / 0.078, 0.387 LSB | msb_dnl | tt / ss_cold / ff_hot |
-| ENOB, 95% full-scale sine near Nyquist, 250 kS/s, 2^14-point FFT, after the production trim on the model, 3 samples (CI8) | ≥ 8.8 bit | at least 9.812 / 9.799 / 9.647 bit | model_enob | tt / ss_cold / ff_hot |
-| ENOB as above at 500 kS/s (stretch, CI8) | ≥ 8.8 bit | at least 9.815 / 9.043 / 9.706 bit | model_enob | tt / ss_cold / ff_hot |
-| transfer offset at TRIM 110000, model against transistors (CI8) | within 1 LSB | 0.563 / 0.500 / 0.625 LSB, the transistors 0.49 to 0.61 mV below the model | offset_agreement | tt / ss_cold / ff_hot |
-| logic testbench failures, outputs unknown after reset (CI8) | 0, 0 | 0, 0 | logic_bench | none |
-| sar_logic after the stock OpenROAD flow at 8 MHz with 5% derate: route violations, worst setup and hold slack over slow and fast (CI8) | 0, ≥ 0, ≥ 0 | 0, 11.63 ns, 0.123 ns | logic_flow | slow and fast Liberty |
-| MSB weight error without mismatch (own row) | within 0.1 LSB | 0.026 / 0.006 / 0.013 LSB | dac_weights | tt / ss_cold / ff_hot |
-| first valid code after power-down | ≤ 2 periods | 1.069 periods at each corner | wake | tt / ss_cold / ff_hot |
-| VDDA plus VREF current at 250 kS/s | ≤ 10 µA | 4.61 µA (VDDA 3.33, VREF 1.28) | supply_current | tt |
-| power-down current (stretch) | ≤ 100 nA | 199 nA, not met | powerdown | ff_hot |
-| comparator offset after trim, 8 samples | ≤ 0.5 mV | at most 0.27 / 0.21 / 0.26 mV | comparator_trim | tt / ss_cold / ff_hot |
+| codes for -450 to +450 mV in steps of 128.6 mV | | 51, 183, 314, 446, 577, 709, 840, 972 | dc_linearity | tt |
+| largest distance from the best-fit line (convert_tt, dc_linearity) | ≤ 2 LSB | 0.310 / 0.405 / 0.429 LSB | dc_linearity | tt / ss_cold / ff_hot |
+| slope against 1022 codes per volt (own row) | within 1% | 0.09 / 0.31 / 0.09% | dc_linearity | tt / ss_cold / ff_hot |
+| largest DNL magnitude of codes 511 and 512 after the production trim, 2 samples | ≤ 0.5 LSB | 0.055, 0.220 / 0.206, 0.347 / 0.153, 0.416 LSB | msb_dnl | tt / ss_cold / ff_hot |
+| ENOB, 95% full-scale sine near Nyquist, 250 kS/s, 2^14-point FFT, after the production trim on the model, 3 samples | ≥ 8.8 bit | at least 9.827 / 9.831 / 9.728 bit | model_enob | tt / ss_cold / ff_hot |
+| ENOB as above at 500 kS/s (stretch) | ≥ 8.8 bit | at least 9.828 / 9.109 / 9.757 bit | model_enob | tt / ss_cold / ff_hot |
+| transfer offset at TRIM 110000, model against transistors | within 1 LSB | 0.5125 / 0.4500 / 0.5750 LSB, the transistors 0.44 to 0.56 mV below the model | offset_agreement | tt / ss_cold / ff_hot |
+| logic testbench failures, outputs unknown after reset | 0, 0 | 0, 0 | logic_bench | none |
+| sar_logic after the stock OpenROAD flow at 8 MHz with 5% derate: route violations, worst setup and hold slack over slow and fast | 0, ≥ 0, ≥ 0 | 0, 11.63 ns, 0.123 ns | logic_flow | slow and fast Liberty |
+| MSB weight error without mismatch (own row) | within 0.1 LSB | -0.019 / -0.029 / -0.047 LSB | dac_weights | tt / ss_cold / ff_hot |
+| MSB weight error as above, both supplies at 1.08 V (own row) | within 0.1 LSB | +0.032 LSB | dac_weights | ff_hot at 1.08 V |
+| first valid code after power-down, PD falling 25 ns before a falling CLK edge | ≤ 2 periods | 1.069 periods at each corner | wake | tt / ss_cold / ff_hot |
+| VDDA plus VREF current at 250 kS/s | ≤ 10 µA | 4.641 µA (VDDA 3.365, VREF 1.276) | supply_current | tt |
+| VDDA plus VREF current in power-down, PD high from power-up, CLK running (stretch) | ≤ 100 nA | 99.52 nA | powerdown | ff_hot |
+| comparator offset after trim, 8 samples | ≤ 0.5 mV | at most 0.27 / 0.21 / 0.27 mV | comparator_trim | tt / ss_cold / ff_hot |
 | trim range, 8 samples | ≥ 15 mV | at least 17.8 / 15.2 / 20.1 mV | comparator_trim | tt / ss_cold / ff_hot |
 | comparator offset before trim, sigma of 8 samples | reported | 0.95 to 0.96 mV | comparator_trim | each corner |
 | offset at the corner with the code trimmed at 27 C, 8 samples | reported | at most 0.27 / 0.27 / 0.49 mV | comparator_trim | tt / ss_cold / ff_hot |
@@ -89,7 +90,7 @@ integrator.
 | comparator decision at 0.1 mV overdrive (own row) | ≤ 20 ns | 12.0 / 17.2 / 9.6 ns | comparator_trip | tt / ss_cold / ff_hot |
 | comparator input-referred noise, estimated from .noise | ≤ 0.3 mV rms | 0.052 / 0.040 / 0.070 mV rms | comparator_noise | tt / ss_cold / ff_hot |
 | track-and-hold sampled error, near-Nyquist full-scale sine (own row) | ≤ 0.3 LSB rms | 0.008 / 0.136 / 0.022 LSB rms | track_hold_sine | tt / ss_cold / ff_hot |
-| DAC polarity settled before a sharing switch closes (own row) | ≥ 1 ns | 2.38 / 2.82 / 2.07 ns | dac_order | tt / ss_cold / ff_hot |
+| DAC polarity settled before a sharing switch closes (own row) | ≥ 1 ns | 2.22 / 2.81 / 2.31 ns | dac_order | tt / ss_cold / ff_hot |
 | comparator alone: DRC, LVS, noise on its extraction, planted layout fault | no error, match | SIGNOFF PASS | signoff/comparator.toml | three corners |
 
 The dac_weights samples print the same drawn capacitors as the msb_dnl
@@ -99,14 +100,14 @@ so does not run in the sign-off run, gives the same trip point after a run of
 high and a run of low decisions, at 4 and 8 MHz, to 1.5 µV at each corner
 (`signoff sim signoff/lift_charge.toml comparator_memory --corner CORNER`).
 
-The eight DC codes rise 1021.4 codes per volt at tt, 1023.9 at ss_cold and
-1016.7 at ff_hot against the 1022 of 511 units at α = 2 (own row within 1%),
+The eight DC codes rise 1023.0 codes per volt at tt, 1025.2 at ss_cold and
+1021.1 at ff_hot against the 1022 of 511 units at α = 2 (own row within 1%),
 after C_TH was trimmed so that tt lies between the two.
 
 The rows that are not met yet, and the parts of the specification that are
 not built yet, are listed in `signoff/pending` with their best figure and
 reason, and CI prints that list. The crossing runs outside CI (`make
-crossings`, doc/crossings.rst) found three cases that miss a row, and they
+crossings`, doc/crossings.rst) found two cases that miss a row, and they
 stand on that list too.
 
 ## Getting started
@@ -137,7 +138,9 @@ installed with the tools and is not part of the project. `make signoff` runs
 typical, slow-cold and fast-hot corners, with fixed-seed mismatch where a row
 asks for it, and holds every figure to the specification. Only SIGNOFF PASS on
 its last line is signed off. SIGNOFF OPEN means that every failing item is on
-the pending list, and that is the state of the design today.
+the pending list. Both configurations printed SIGNOFF PASS in the run that
+the Results name, and signoff/pending holds only the project's own open
+items, under keys without a colon.
 
 `.ci/run` installs what CI needs, runs `make test` and `signoff run` on every
 configuration in signoff/ (the converter's, of kind models, and the drawn
